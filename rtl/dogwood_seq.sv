@@ -7,7 +7,7 @@
 
 module dogwood_seq (
     input  logic [2:0] in,
-    output logic [9:0] out
+    output logic [11:0] out
 );
 
     // Vector ports, because Verilator's cosim wrapper reorders scalar ports.
@@ -28,8 +28,8 @@ module dogwood_seq (
     logic [1:0] state;
     logic [4:0] step;
     logic [4:0] ones;
-    logic [6:0] trial;
-    logic [6:0] trim;
+    logic [8:0] trial;
+    logic [8:0] trim;
     logic       cal, dacen, ready;
 
     // Ones over the window, this clock's sample included
@@ -44,8 +44,8 @@ module dogwood_seq (
             state <= WAKE;
             step  <= '0;
             ones  <= '0;
-            trial <= 7'b1000000;
-            trim  <= 7'd64;
+            trial <= 9'b1_0000_0000;
+            trim  <= 9'd256;
             cal   <= 1'b1;
             dacen <= 1'b0;
             ready <= 1'b0;

@@ -6,11 +6,11 @@ dogwood sequencer testbench
 
 .param vdd=1.8 vddd=1.8
 .param tclk={1/6e6}
-.param code_expected=77
+.param code_expected=309
 .param t_release1={12.5*tclk}
 .param t_assert={112*tclk + 10n}
 .param t_release2={118.5*tclk}
-.param t_stop={300*tclk}
+.param t_stop={350*tclk}
 
 * ---------------------------------------------------------------- supplies
 vvddd vddd 0 {vddd}
@@ -28,9 +28,9 @@ rpd   pd_source pd 1k
 
 * ---------------------------------------------------------------- sequencer
 aseq_in  [clk pd bit] [clk_d pd_d bit_d] seq_in
-aseq     [bit_d pd_d clk_d] [ready_d dacen_d cal_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] seq
-aseq_out [ready_d dacen_d cal_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
-+        [ready_a dacen_a cal_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a] seq_out
+aseq     [bit_d pd_d clk_d] [ready_d dacen_d cal_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] seq
+aseq_out [ready_d dacen_d cal_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
++        [ready_a dacen_a cal_a t8_a t7_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a] seq_out
 
 * Keep the cosim delay at 1 ns. A shorter one makes d_cosim truncate the
 * step after a clock edge, and a rejected retry then runs Icarus backwards.
@@ -39,6 +39,8 @@ aseq_out [ready_d dacen_d cal_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
 .model seq_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.1n t_fall=0.1n
 
 * Interface buffers
+xbuf_t8    t8_a    vss vss vddd vddd t8    sky130_fd_sc_hd__buf_2
+xbuf_t7    t7_a    vss vss vddd vddd t7    sky130_fd_sc_hd__buf_2
 xbuf_t6    t6_a    vss vss vddd vddd t6    sky130_fd_sc_hd__buf_2
 xbuf_t5    t5_a    vss vss vddd vddd t5    sky130_fd_sc_hd__buf_2
 xbuf_t4    t4_a    vss vss vddd vddd t4    sky130_fd_sc_hd__buf_2
@@ -51,6 +53,8 @@ xbuf_dacen dacen_a vss vss vddd vddd dacen sky130_fd_sc_hd__buf_2
 xbuf_ready ready_a vss vss vddd vddd ready sky130_fd_sc_hd__buf_2
 
 * Loads, wire estimates
+ct8    t8    0 2f
+ct7    t7    0 2f
 ct6    t6    0 2f
 ct5    t5    0 2f
 ct4    t4    0 2f
@@ -65,7 +69,8 @@ cready ready 0 2f
 * ---------------------------------------------------------------- synthetic BIT
 * Density falls by 1/16 a code step, so the expected code counts 9 of 16 and
 * is kept, and the code above it counts 8 and is dropped.
-bcode code 0 V = 64*u(v(t6) - vddd/2) + 32*u(v(t5) - vddd/2) + 16*u(v(t4) - vddd/2)
+bcode code 0 V = 256*u(v(t8) - vddd/2) + 128*u(v(t7) - vddd/2)
++              + 64*u(v(t6) - vddd/2) + 32*u(v(t5) - vddd/2) + 16*u(v(t4) - vddd/2)
 +              + 8*u(v(t3) - vddd/2) + 4*u(v(t2) - vddd/2) + 2*u(v(t1) - vddd/2) + u(v(t0) - vddd/2)
 bdensity density 0 V = max(0, min(1, 0.5 + (code_expected + 1 - v(code))/16))
 
@@ -135,7 +140,7 @@ let code_end = -1
 let cal_end = -1
 let dacen_end = -1
 let code_ref = -1
-let t_end = t_rel2 + 180*tclk
+let t_end = t_rel2 + 220*tclk
 meas tran code_end find v(code) at=$&t_end
 meas tran cal_end find v(cal_l) at=$&t_end
 meas tran dacen_end find v(dacen_l) at=$&t_end
@@ -151,16 +156,16 @@ end
 
 * Checks
 let failures = 0
-if code_start <> 64 | cal_start <> 1 | dacen_start <> 0 | ready_start <> 0
+if code_start <> 256 | cal_start <> 1 | dacen_start <> 0 | ready_start <> 0
   let failures = failures + 1
 end
-if code_reset <> 64 | cal_reset <> 1 | dacen_reset <> 0 | ready_reset <> 0
+if code_reset <> 256 | cal_reset <> 1 | dacen_reset <> 0 | ready_reset <> 0
   let failures = failures + 1
 end
 if ready_early <> 0
   let failures = failures + 1
 end
-if ready_clocks <> 172
+if ready_clocks <> 212
   let failures = failures + 1
 end
 if code_end <> code_ref
