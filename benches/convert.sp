@@ -4,11 +4,15 @@ dogwood convert testbench
 * ------------------------------------------------------------------------
 .param vdd=1.8 vddd=1.8 iin=0 vref=0.85
 .param tclk={1/6e6} tpd=1u
-.param tready={tpd + 173*tclk}
-.param tstep={tready + 100u}
-.param twin={tstep + 100u}
+.param tau=23u
+.param tready={tpd + 212*tclk}
+.param tstep={tready + 2*tau}
+.param twin={tstep + 5*tau}
 .param tend={twin + 480*tclk}
-.csparam vdd={vdd} vddd={vddd} iin={iin} tpd={tpd} tstep={tstep} twin={twin} tend={tend}
+.param half_step=0.25m
+.param tight=0
+.csparam vdd={vdd} vddd={vddd} iin={iin} tclk={tclk} tpd={tpd} tau={tau}
+.csparam tstep={tstep} twin={twin} tend={tend} half_step={half_step} tight={tight}
 .include ../build/xschem/dogwood.spice
 
 * supplies and bias
@@ -39,28 +43,49 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 
 .ic v(dl)={vref} v(we)={vref}
 
-* The kit cells carry no junction capacitance, and at the default reltol Newton
-* can settle one of the FDC's latches in its other state within a time step.
-.option reltol=1e-4
+* The wait after the sensor step is five of the budget's largest loop time
+* constant (23 us at 5.5 GHz/V). The run measures its own time constant and
+* prints how many of them the wait held.
+.option klu bypass=1
 
 .control
 set num_threads=1
-save v(we) v(dl) v(bit) v(ready) i(vvdda) i(vvddd) v(vref)
-tran 2n $&tend
+save v(we) v(dl) v(bit) v(ready) v(vref) i(vvdda)
 
-* wake-up and settling
-let tsettle_from = tstep - 20u
+* solver setting
+* The loop's own time constant, not the clock, sets the largest step. The
+* tight setting (reltol 1e-4, 2 ns, no bypass) is the reference that the
+* default one is compared with.
+if tight = 1
+  option reltol=1e-4
+  option bypass=0
+  tran 10n $&tend 0 2n
+else
+  tran 10n $&tend 0 20n
+end
+rusage time
+
+* closed-loop residual and wake-up
+* READY counts only when the loop then holds the electrode within half a trim
+* step of VREF; otherwise the run's whole length is printed.
 let half = vddd/2
+let tready_meas = tend
 meas tran tready_meas when v(ready)=$&half rise=1
-let wake_us = (tready_meas - tpd)*1e6
-echo "wake_us = $&wake_us"
-meas tran vdl_final avg v(dl) from=$&tsettle_from to=$&tstep
-meas tran vref_avg avg v(vref) from=$&tsettle_from to=$&tstep
-let offset_closed_mv = (vdl_final - vref_avg)*1e3
+let tresidual = tstep - tau/2
+meas tran vdl_rest avg v(dl) from=$&tresidual to=$&tstep
+meas tran vref_rest avg v(vref) from=$&tresidual to=$&tstep
+let offset_closed_mv = (vdl_rest - vref_rest)*1e3
 echo "offset_closed_mv = $&offset_closed_mv"
+let wake_us = (tend - tpd)*1e6
+if abs(vdl_rest - vref_rest) <= half_step
+  let wake_us = (tready_meas - tpd)*1e6
+end
+echo "wake_us = $&wake_us"
+
+* settling after READY
 * The electrode can approach from one side only, so the settling time is
 * taken from its distance to the final value rather than from two band edges.
-let settle_distance = abs(v(dl) - vdl_final)
+let settle_distance = abs(v(dl) - vdl_rest)
 meas tran distance_max max settle_distance from=$&tready_meas to=$&tstep
 meas tran distance_end find settle_distance at=$&tstep
 let tsettle = tready_meas
@@ -88,13 +113,37 @@ echo "converted_na = $&converted_na"
 echo "target_na = $&target_na"
 echo "error_na = $&error_na"
 
-* ripple and power
+* drift of the double-layer node over the window
+let tedge = 48*tclk
+let tfirst = twin + tedge
+let tlast = tend - tedge
+meas tran vdl_first avg v(dl) from=$&twin to=$&tfirst
+meas tran vdl_last avg v(dl) from=$&tlast to=$&tend
+let drift_na = 1n*(vdl_last - vdl_first)/(tlast - twin)*1e9
+echo "drift_na = $&drift_na"
+
+* loop time constant after the step
+* Taken where the double-layer node has covered 1 - 1/e of its move. A step
+* of under 1 nA moves it too little to time.
+if abs(iin) >= 1
+  let vdl_mark = vdl_rest + (1 - exp(-1))*(vdl_win - vdl_rest)
+  let tmark = tend
+  meas tran tmark when v(dl)=$&vdl_mark cross=1 from=$&tstep to=$&twin
+  let tau_us = (tmark - tstep)*1e6
+  let wait_taus = (twin - tstep)/(tmark - tstep)
+  echo "tau_us = $&tau_us"
+  echo "wait_taus = $&wait_taus"
+end
+
+* ripple and supply
 meas tran ripple pp v(we) from=$&twin to=$&tend
+meas tran ripple_dl pp v(dl) from=$&twin to=$&tend
 let ripple_mv = ripple*1e3
+let ripple_dl_uv = ripple_dl*1e6
 echo "ripple_mv = $&ripple_mv"
+echo "ripple_dl_uv = $&ripple_dl_uv"
 meas tran idda avg i(vvdda) from=$&twin to=$&tend
-meas tran iddd avg i(vvddd) from=$&twin to=$&tend
-let power_uw = -(idda*vdd + iddd*vddd)*1e6
-echo "power_uw = $&power_uw"
+let power_vdda_uw = -idda*vdd*1e6
+echo "power_vdda_uw = $&power_vdda_uw"
 .endc
 .end

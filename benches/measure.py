@@ -94,8 +94,8 @@ def ramp_offset(ramp, bits, vref, balance, window):
 
 # ------------------------------------------------------------------ commands
 
-def read_settings(path, names):
-    """Reads "name = number" lines that a deck wrote beside its waveforms."""
+def read_settings(path):
+    """Reads the "name = number" lines that a deck wrote beside its waveforms."""
     values = {}
     try:
         with open(path) as handle:
@@ -105,29 +105,49 @@ def read_settings(path, names):
                     values[name.strip()] = value.strip()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}")
+    return values
+
+
+def setting(values, name, path):
     try:
-        return [float(values[name]) for name in names]
-    except KeyError as error:
-        raise MeasureError(f"{path}: no value for {error}")
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}")
+        return float(values[name])
+    except KeyError:
+        raise MeasureError(f"{path}: no value for {name}")
+    except ValueError:
+        raise MeasureError(f"{path}: {name} is not a number: {values[name]}")
 
 
-def command_offset(path, vref, window, start=0.0):
-    """Bits sampled once per clock: columns time, ramp, bit voltage, vddd.
-    Samples before `start` (calibration) are left out."""
-    columns = read_columns(path, 6)
-    keep = [index for index, time in enumerate(columns[0]) if time >= start]
-    if len(keep) < 4 * window:
-        raise MeasureError(f"{path}: only {len(keep)} samples after {start:g} s")
-    ramp = [columns[1][index] for index in keep]
-    levels = [columns[3][index] for index in keep]
-    supply = [columns[5][index] for index in keep]
-    bits = [1 if level > high / 2 else 0 for level, high in zip(levels, supply)]
-    offset, crossed = ramp_offset(ramp, bits, vref, 0.5, window)
-    print(f"crossed = {1 if crossed else 0}")
-    print(f"offset_signed_mv = {offset * 1e3:.4g}")
-    print(f"offset_mv = {abs(offset) * 1e3:.4g}")
+def figure_name(vref):
+    return f"offset_{int(round(vref * 100)):03d}_mv"
+
+
+def command_offset(path, settings_path):
+    """Columns of the waveform file: time and value of the double-layer node,
+    of BIT, of VDDD and of VREF, one sample a clock. The settings give each
+    ramp's reference and the times between which it runs."""
+    values = read_settings(settings_path)
+    segments = int(setting(values, "segments", settings_path))
+    window = int(setting(values, "window", settings_path))
+    if segments < 1 or window < 2:
+        raise MeasureError(f"{settings_path}: {segments} segments, window {window}")
+    columns = read_columns(path, 8)
+    results = []
+    for index in range(segments):
+        vref = setting(values, f"vref_{index}", settings_path)
+        start = setting(values, f"start_{index}", settings_path)
+        stop = setting(values, f"stop_{index}", settings_path)
+        keep = [row for row, time in enumerate(columns[0]) if start <= time < stop]
+        if len(keep) < 4 * window:
+            raise MeasureError(f"{path}: only {len(keep)} samples from {start:g} s to {stop:g} s")
+        ramp = [columns[1][row] for row in keep]
+        bits = [1 if columns[3][row] > columns[5][row] / 2 else 0 for row in keep]
+        offset, crossed = ramp_offset(ramp, bits, vref, 0.5, window)
+        results.append((vref, offset, crossed))
+    for vref, offset, crossed in results:
+        name = figure_name(vref)
+        print(f"{name.replace('offset', 'crossed').replace('_mv', '')} = {1 if crossed else 0}")
+        print(f"{name} = {offset * 1e3:.4g}")
+    print(f"offset_mv = {max(abs(offset) for _, offset, _ in results) * 1e3:.4g}")
 
 
 def run_folder():
@@ -139,16 +159,13 @@ def run_folder():
 
 def main(arguments):
     try:
-        if len(arguments) == 4 and arguments[0] == "offset":
-            command_offset(arguments[1], float(arguments[2]), int(arguments[3]))
+        if len(arguments) == 3 and arguments[0] == "offset":
+            command_offset(arguments[1], arguments[2])
         elif len(arguments) == 1 and arguments[0] == "offset":
             folder = run_folder()
-            vref, start, window = read_settings(os.path.join(folder, "ramp_settings.txt"),
-                                                ["vref", "ramp_start", "window"])
-            command_offset(os.path.join(folder, "ramp.txt"), vref, int(window), start)
+            command_offset(os.path.join(folder, "ramp.txt"), os.path.join(folder, "ramp_settings.txt"))
         else:
-            print("usage: measure.py offset [FILE VREF WINDOW]",
-                  file=sys.stderr)
+            print("usage: measure.py offset [WAVEFORMS SETTINGS]", file=sys.stderr)
             return 2
     except (MeasureError, ValueError) as error:
         print(f"measure.py: {error}", file=sys.stderr)

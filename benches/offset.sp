@@ -2,13 +2,18 @@ dogwood offset testbench
 * ------------------------------------------------------------------------
 * offset.sp    open-loop electrode offset after calibration at 0.85 V
 * ------------------------------------------------------------------------
-.param vdd=1.8 vddd=1.8 vref=0.85
+.param vdd=1.8 vddd=1.8
 .param tclk={1/6e6} tpd=1u
-.param tramp={tpd + 200*tclk}
 .param span=12m
-.param tslope={120*tclk}
-.param tend={tramp + 2*tslope + 2*tclk}
-.csparam tclk={tclk} tend={tend} tramp={tramp} vref={vref}
+.param tslope={60*tclk}
+.param tmove={24*tclk}
+.param tsegment={tmove + 2*tslope}
+.param tfirst={tpd + 216*tclk}
+.param vref0=0.85 vref1=0.6 vref2=1.1
+.param t0={tfirst} t1={tfirst + tsegment} t2={tfirst + 2*tsegment}
+.param tend={tfirst + 3*tsegment}
+.csparam tclk={tclk} tend={tend} tmove={tmove} tslope={tslope}
+.csparam t0={t0} t1={t1} t2={t2} vref0={vref0} vref1={vref1} vref2={vref2}
 .include ../build/xschem/dogwood.spice
 
 * supplies and bias
@@ -20,10 +25,19 @@ RVDDD  vddd_s vddd 2
 CVDDD  vddd 0 100p
 IBIAS  vdda ibias 1u
 
-* calibration at 0.85 V, then the reference under test
-VVREF  vref_s 0 pwl(0 0.85 {tpd + 180*tclk} 0.85 {tpd + 180*tclk + 1u} {vref})
+* calibration at 0.85 V, then each reference in turn
+* Each segment moves VREF and the double-layer node together to the foot of
+* the ramp, waits tmove, ramps up by 2*span and back down at 0.4 mV a clock.
+VVREF  vref_s 0 pwl(0 {vref0} {t1} {vref0} {t1 + 1u} {vref1} {t2} {vref1} {t2 + 1u} {vref2})
 RVREF  vref_s vref 1k
 CVREF  vref 0 10p
+VDL    dl 0 pwl(0 {vref0} {t0} {vref0} {t0 + 1u} {vref0 - span}
++          {t0 + tmove} {vref0 - span} {t0 + tmove + tslope} {vref0 + span} {t1} {vref0 - span}
++          {t1 + 1u} {vref1 - span}
++          {t1 + tmove} {vref1 - span} {t1 + tmove + tslope} {vref1 + span} {t2} {vref1 - span}
++          {t2 + 1u} {vref2 - span}
++          {t2 + tmove} {vref2 - span} {t2 + tmove + tslope} {vref2 + span} {tend} {vref2 - span})
+RS     we dl 10k
 
 * clock and power-down
 VCLK   clk_s 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
@@ -31,28 +45,32 @@ RCLK   clk_s clk 100
 VPD    pd_s 0 pwl(0 {vddd} {tpd} {vddd} {tpd+1n} 0)
 RPD    pd_s pd 100
 
-* double-layer node ramped through Rs, up and down about the reference
-VDL    dl 0 pwl(0 0.85 {tpd + 180*tclk} 0.85 {tpd + 180*tclk + 1u} {vref} {tramp} {vref-span}
-+          {tramp+tslope} {vref+span} {tramp+2*tslope} {vref-span})
-RS     we dl 10k
-
 Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 
-* The kit cells carry no junction capacitance, and at the default reltol Newton
-* can settle one of the FDC's latches in its other state within a time step.
-.option reltol=1e-4
+.option klu bypass=1
 
 .control
 set num_threads=1
-save v(dl) v(bit) v(vddd)
-setplot const
-let vref_set = vref
-let ramp_start = tramp
-tran $&tclk $&tend
-linearize v(dl) v(bit) v(vddd)
-wrdata ramp.txt v(dl) v(bit) v(vddd)
-echo "vref = $&vref_set" > ramp_settings.txt
-echo "ramp_start = $&ramp_start" >> ramp_settings.txt
+save v(dl) v(bit) v(vddd) v(vref)
+tran $&tclk $&tend 0 20n
+rusage time
+
+* one sample a clock, between clock edges, for the crossing measure
+linearize v(dl) v(bit) v(vddd) v(vref)
+wrdata ramp.txt v(dl) v(bit) v(vddd) v(vref)
+let start0 = t0 + tmove
+let start1 = t1 + tmove
+let start2 = t2 + tmove
+echo "segments = 3" > ramp_settings.txt
 echo "window = 8" >> ramp_settings.txt
+echo "vref_0 = $&vref0" >> ramp_settings.txt
+echo "start_0 = $&start0" >> ramp_settings.txt
+echo "stop_0 = $&t1" >> ramp_settings.txt
+echo "vref_1 = $&vref1" >> ramp_settings.txt
+echo "start_1 = $&start1" >> ramp_settings.txt
+echo "stop_1 = $&t2" >> ramp_settings.txt
+echo "vref_2 = $&vref2" >> ramp_settings.txt
+echo "start_2 = $&start2" >> ramp_settings.txt
+echo "stop_2 = $&tend" >> ramp_settings.txt
 .endc
 .end

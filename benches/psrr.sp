@@ -4,16 +4,17 @@ dogwood psrr testbench
 * ------------------------------------------------------------------------
 .param vdd=1.8 vddd=1.8 iin=0 vref=0.85
 .param tclk={1/6e6} tpd=1u
-.param tready={tpd + 173*tclk}
-.param tstep={tready + 100u}
-.param twin={tstep + 100u}
+.param tau=23u
+.param tready={tpd + 212*tclk}
+.param tstep={tready + 2*tau}
+.param twin={tstep + 5*tau}
 .param tsquare={twin + 480*tclk}
-.param twin2={tsquare + 60u}
+.param twin2={tsquare + 5*tau}
 .param tend={twin2 + 480*tclk}
-.csparam vdd={vdd} vddd={vddd} iin={iin} tpd={tpd} tstep={tstep} twin={twin} tsquare={tsquare} twin2={twin2} tend={tend}
+.csparam vdd={vdd} vddd={vddd} iin={iin} tclk={tclk} twin={twin} tsquare={tsquare} twin2={twin2} tend={tend}
 .include ../build/xschem/dogwood.spice
 
-* supplies and bias
+* supplies and bias, 100 mV 1 MHz square on VDDA after the first window
 VVDDA  vdda_s 0 pulse({vdd} {vdd+0.1} {tsquare} 2n 2n {0.5u-2n} 1u)
 RVDDA  vdda_s vdda 2
 CVDDA  vdda 0 100p
@@ -41,36 +42,49 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 
 .ic v(dl)={vref} v(we)={vref}
 
-* The kit cells carry no junction capacitance, and at the default reltol Newton
-* can settle one of the FDC's latches in its other state within a time step.
-.option reltol=1e-4
+.option klu bypass=1
 
 .control
 set num_threads=1
 save v(dl) v(bit)
-tran 2n $&tend
+tran 10n $&tend 0 20n
+rusage time
 
-* conversion over the 480-clock window
-meas tran bit_avg avg v(bit) from=$&twin to=$&tsquare
-meas tran vdl_win avg v(dl) from=$&twin to=$&tsquare
-let density = bit_avg/vddd
-let leak_na = vdl_win/2g*1e9
-let converted_na = 12 - 24*density
-let target_na = iin - leak_na
-let error_na = abs(converted_na - target_na)
-echo "density = $&density"
-echo "leak_na = $&leak_na"
-echo "converted_na = $&converted_na"
-echo "target_na = $&target_na"
+* both windows
+* Each window's error is its converted current against the input less the
+* leak through Rct; the shift is the change of that error under the square.
+let tedge = 48*tclk
+let window = 0
+while window < 2
+  let from = twin
+  let to = tsquare
+  if window = 1
+    let from = twin2
+    let to = tend
+  end
+  meas tran bit_avg avg v(bit) from=$&from to=$&to
+  meas tran vdl_avg avg v(dl) from=$&from to=$&to
+  let first_end = from + tedge
+  let last_start = to - tedge
+  meas tran vdl_first avg v(dl) from=$&from to=$&first_end
+  meas tran vdl_last avg v(dl) from=$&last_start to=$&to
+  let converted = 12 - 24*bit_avg/vddd
+  let error = converted - (iin - vdl_avg/2g*1e9)
+  let drift = 1n*(vdl_last - vdl_first)/(last_start - from)*1e9
+  if window = 0
+    let error_na = error
+    echo "converted_na = $&converted"
+    echo "drift_na = $&drift"
+  else
+    let error2_na = error
+    echo "converted2_na = $&converted"
+    echo "drift2_na = $&drift"
+  end
+  let window = window + 1
+end
+let shift_na = abs(error2_na - error_na)
 echo "error_na = $&error_na"
-
-* second window under the supply square
-meas tran bit_avg2 avg v(bit) from=$&twin2 to=$&tend
-meas tran vdl_win2 avg v(dl) from=$&twin2 to=$&tend
-let converted2_na = 12 - 24*bit_avg2/vddd
-let target2_na = iin - vdl_win2/2g*1e9
-echo "converted2_na = $&converted2_na"
-let shift_na = abs((converted2_na - target2_na) - (converted_na - target_na))
+echo "error2_na = $&error2_na"
 echo "shift_na = $&shift_na"
 .endc
 .end

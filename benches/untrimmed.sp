@@ -2,13 +2,18 @@ dogwood untrimmed offset testbench
 * ------------------------------------------------------------------------
 * untrimmed.sp    open-loop offset of the core at mid-scale trim
 * ------------------------------------------------------------------------
-.param vdd=1.8 vddd=1.8 vref=0.85
+.param vdd=1.8 vddd=1.8
 .param tclk={1/6e6} tpd=1u
-.param tramp={tpd + 40*tclk}
 .param span=100m
 .param tslope={100*tclk}
-.param tend={tramp + 2*tslope + 2*tclk}
-.csparam tclk={tclk} tend={tend} tramp={tramp} vref={vref}
+.param tmove={24*tclk}
+.param tsegment={tmove + 2*tslope}
+.param tfirst={tpd + 16*tclk}
+.param vref0=0.85 vref1=0.6 vref2=1.1
+.param t0={tfirst} t1={tfirst + tsegment} t2={tfirst + 2*tsegment}
+.param tend={tfirst + 3*tsegment}
+.csparam tclk={tclk} tend={tend} tmove={tmove}
+.csparam t0={t0} t1={t1} t2={t2} vref0={vref0} vref1={vref1} vref2={vref2}
 .include ../build/xschem/dogwood_core.spice
 
 * supplies and bias
@@ -19,9 +24,18 @@ VVDDD  vddd_s 0 {vddd}
 RVDDD  vddd_s vddd 2
 CVDDD  vddd 0 100p
 IBIAS  vdda ibias 1u
-VVREF  vref_s 0 {vref}
+
+* each reference in turn, ramps of +/-100 mV at 2 mV a clock
+VVREF  vref_s 0 pwl(0 {vref0} {t1} {vref0} {t1 + 1u} {vref1} {t2} {vref1} {t2 + 1u} {vref2})
 RVREF  vref_s vref 1k
 CVREF  vref 0 10p
+VDL    dl 0 pwl(0 {vref0} {t0} {vref0} {t0 + 1u} {vref0 - span}
++          {t0 + tmove} {vref0 - span} {t0 + tmove + tslope} {vref0 + span} {t1} {vref0 - span}
++          {t1 + 1u} {vref1 - span}
++          {t1 + tmove} {vref1 - span} {t1 + tmove + tslope} {vref1 + span} {t2} {vref1 - span}
++          {t2 + 1u} {vref2 - span}
++          {t2 + tmove} {vref2 - span} {t2 + tmove + tslope} {vref2 + span} {tend} {vref2 - span})
+RS     we dl 10k
 
 * clock and power-down
 VCLK   clk_s 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
@@ -31,7 +45,9 @@ RPD    pd_s pd 100
 
 * trim at mid-scale, loop enabled, through kit buffers
 VHI    hi 0 {vddd}
-XB6    hi  0 0 vddd vddd t6    sky130_fd_sc_hd__buf_2
+XB8    hi  0 0 vddd vddd t8    sky130_fd_sc_hd__buf_2
+XB7    0   0 0 vddd vddd t7    sky130_fd_sc_hd__buf_2
+XB6    0   0 0 vddd vddd t6    sky130_fd_sc_hd__buf_2
 XB5    0   0 0 vddd vddd t5    sky130_fd_sc_hd__buf_2
 XB4    0   0 0 vddd vddd t4    sky130_fd_sc_hd__buf_2
 XB3    0   0 0 vddd vddd t3    sky130_fd_sc_hd__buf_2
@@ -41,27 +57,32 @@ XB0    0   0 0 vddd vddd t0    sky130_fd_sc_hd__buf_2
 XBC    0   0 0 vddd vddd cal   sky130_fd_sc_hd__buf_2
 XBD    hi  0 0 vddd vddd dacen sky130_fd_sc_hd__buf_2
 
-* double-layer node ramped through Rs, up and down about the reference
-VDL    dl 0 pwl(0 {vref} {tramp} {vref-span} {tramp+tslope} {vref+span} {tramp+2*tslope} {vref-span})
-RS     we dl 10k
+Xdut we vref ibias clk pd cal dacen t8 t7 t6 t5 t4 t3 t2 t1 t0 bit vdda vddd 0 dogwood_core
 
-Xdut we vref ibias clk pd cal dacen t6 t5 t4 t3 t2 t1 t0 bit vdda vddd 0 dogwood_core
-
-* The kit cells carry no junction capacitance, and at the default reltol Newton
-* can settle one of the FDC's latches in its other state within a time step.
-.option reltol=1e-4
+.option klu bypass=1
 
 .control
 set num_threads=1
-save v(dl) v(bit) v(vddd)
-setplot const
-let vref_set = vref
-let ramp_start = tramp
-tran $&tclk $&tend
-linearize v(dl) v(bit) v(vddd)
-wrdata ramp.txt v(dl) v(bit) v(vddd)
-echo "vref = $&vref_set" > ramp_settings.txt
-echo "ramp_start = $&ramp_start" >> ramp_settings.txt
+save v(dl) v(bit) v(vddd) v(vref)
+tran $&tclk $&tend 0 20n
+rusage time
+
+* one sample a clock, between clock edges, for the crossing measure
+linearize v(dl) v(bit) v(vddd) v(vref)
+wrdata ramp.txt v(dl) v(bit) v(vddd) v(vref)
+let start0 = t0 + tmove
+let start1 = t1 + tmove
+let start2 = t2 + tmove
+echo "segments = 3" > ramp_settings.txt
 echo "window = 4" >> ramp_settings.txt
+echo "vref_0 = $&vref0" >> ramp_settings.txt
+echo "start_0 = $&start0" >> ramp_settings.txt
+echo "stop_0 = $&t1" >> ramp_settings.txt
+echo "vref_1 = $&vref1" >> ramp_settings.txt
+echo "start_1 = $&start1" >> ramp_settings.txt
+echo "stop_1 = $&t2" >> ramp_settings.txt
+echo "vref_2 = $&vref2" >> ramp_settings.txt
+echo "start_2 = $&start2" >> ramp_settings.txt
+echo "stop_2 = $&tend" >> ramp_settings.txt
 .endc
 .end

@@ -70,63 +70,101 @@ def test_offset_rejects_bits_that_are_not_bits():
 
 # ------------------------------------------------------------------ files
 
-def write_offset_file(path, ramp, bits, vddd=1.8):
-    with open(path, "w") as handle:
-        for index, (value, bit) in enumerate(zip(ramp, bits)):
-            time = index / 6e6
-            handle.write(f"{time:.6e} {value:.6e} {time:.6e} {bit * vddd:.6e} {time:.6e} {vddd:.6e}\n")
+def write_segments(folder, offsets, references=(0.85, 0.6, 1.1), vddd=1.8, window=8):
+    """Waveforms and settings of an offset run: a stretch of calibration, then
+    one up-and-down ramp about each reference with its own offset."""
+    rows, settings = [], [f"segments = {len(offsets)}", f"window = {window}"]
+    tclk = 1 / 6e6
+
+    def add(dl, bit, vref):
+        time = len(rows) * tclk + tclk / 2
+        rows.append(f"{time:.9e} {dl:.6e} {time:.9e} {bit * vddd:.6e} {time:.9e} {vddd:.6e} {time:.9e} {vref:.6e}")
+
+    for index in range(40):
+        add(0.85, index % 2, 0.85)
+    for index, (offset, vref) in enumerate(zip(offsets, references)):
+        start = len(rows) * tclk
+        ramp, bits = ramp_record(offset, vref=vref, step=0.4e-3, lag=3)
+        for value, bit in zip(ramp, bits):
+            add(value, bit, vref)
+        stop = len(rows) * tclk
+        settings += [f"vref_{index} = {vref}", f"start_{index} = {start:.9e}", f"stop_{index} = {stop:.9e}"]
+    (folder / "ramp.txt").write_text("\n".join(rows) + "\n")
+    (folder / "ramp_settings.txt").write_text("\n".join(settings) + "\n")
 
 
-def run_script(*arguments):
-    return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True)
+def run_script(*arguments, folder=None):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder)) if folder else None
+    return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True, env=environment)
 
 
-def test_offset_command_prints_figure(tmp_path):
-    ramp, bits = ramp_record(-2.5e-3, lag=2)
-    path = tmp_path / "ramp.txt"
-    write_offset_file(path, ramp, bits)
-    result = run_script("offset", str(path), "0.85", "16")
+def figures_of(result):
     assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.strip().split("\n"))
-    assert float(figures["offset_mv"]) == pytest.approx(2.5, abs=0.15)
-    assert float(figures["offset_signed_mv"]) == pytest.approx(-2.5, abs=0.15)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.strip().split("\n"))}
+
+
+def test_offset_of_each_reference(tmp_path):
+    write_segments(tmp_path, (1.2e-3, -3.6e-3, 2.4e-3))
+    figures = figures_of(run_script("offset", folder=tmp_path))
+    assert figures["offset_085_mv"] == pytest.approx(1.2, abs=0.3)
+    assert figures["offset_060_mv"] == pytest.approx(-3.6, abs=0.3)
+    assert figures["offset_110_mv"] == pytest.approx(2.4, abs=0.3)
+    assert figures["offset_mv"] == pytest.approx(3.6, abs=0.3)
+    assert figures["crossed_060"] == 1
+
+
+@pytest.mark.parametrize("offsets, largest", [((6.0e-3, 1.0e-3, -2.0e-3), 6.0),
+                                              ((-2.0e-3, 1.0e-3, -6.0e-3), 6.0)])
+def test_offset_takes_the_largest_magnitude(tmp_path, offsets, largest):
+    write_segments(tmp_path, offsets)
+    figures = figures_of(run_script("offset", folder=tmp_path))
+    assert figures["offset_mv"] == pytest.approx(largest, abs=0.3)
+
+
+def test_ramp_without_crossing_prints_its_span(tmp_path):
+    write_segments(tmp_path, (0.0, 20e-3, 0.0))
+    figures = figures_of(run_script("offset", folder=tmp_path))
+    assert figures["crossed_060"] == 0
+    assert figures["offset_060_mv"] == pytest.approx(12, abs=0.01)
+    assert figures["offset_mv"] == pytest.approx(12, abs=0.01)
+
+
+def test_offset_with_explicit_files(tmp_path):
+    write_segments(tmp_path, (0.8e-3,), references=(0.85,))
+    figures = figures_of(run_script("offset", str(tmp_path / "ramp.txt"), str(tmp_path / "ramp_settings.txt")))
+    assert figures["offset_085_mv"] == pytest.approx(0.8, abs=0.3)
 
 
 def test_missing_file_fails(tmp_path):
-    result = run_script("offset", str(tmp_path / "none.txt"), "0.85", "16")
+    write_segments(tmp_path, (0.0, 0.0, 0.0))
+    (tmp_path / "ramp.txt").unlink()
+    result = run_script("offset", folder=tmp_path)
     assert result.returncode != 0
     assert "offset_mv" not in result.stdout
 
 
-def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "bad.txt"
-    ramp, bits = ramp_record(0.0)
-    write_offset_file(path, ramp, bits)
+def test_garbled_waveform_fails(tmp_path):
+    write_segments(tmp_path, (0.0, 0.0, 0.0))
+    path = tmp_path / "ramp.txt"
     text = path.read_text().split("\n")
-    text[40] = "1.0e-6 nan 1.0e-6 0 1.0e-6 1.8"
+    text[60] = "1.0e-5 nan 1.0e-5 0 1.0e-5 1.8 1.0e-5 0.85"
     path.write_text("\n".join(text))
-    result = run_script("offset", str(path), "0.85", "16")
-    assert result.returncode != 0
+    assert run_script("offset", folder=tmp_path).returncode != 0
     path.write_text("time ramp\n" * 50)
-    assert run_script("offset", str(path), "0.85", "16").returncode != 0
+    assert run_script("offset", folder=tmp_path).returncode != 0
 
 
-def test_offset_from_run_folder(tmp_path):
-    ramp, bits = ramp_record(1.5e-3, lag=2)
-    calibration = [0.85] * 100
-    write_offset_file(tmp_path / "ramp.txt", calibration + ramp, [1, 0] * 50 + bits)
-    start = 100 / 6e6 - 1e-9
-    (tmp_path / "ramp_settings.txt").write_text(f"vref = 0.85\nramp_start = {start:.6e}\nwindow = 16\n")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, SCRIPT, "offset"], capture_output=True, text=True, env=environment)
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.strip().split("\n"))
-    assert float(figures["offset_signed_mv"]) == pytest.approx(1.5, abs=0.15)
+def test_settings_without_a_segment_fail(tmp_path):
+    write_segments(tmp_path, (0.0, 0.0, 0.0))
+    path = tmp_path / "ramp_settings.txt"
+    path.write_text(path.read_text().replace("start_2", "begin_2"))
+    result = run_script("offset", folder=tmp_path)
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
 
 
-def test_run_folder_without_settings_fails(tmp_path):
-    ramp, bits = ramp_record(0.0)
-    write_offset_file(tmp_path / "ramp.txt", ramp, bits)
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, SCRIPT, "offset"], capture_output=True, text=True, env=environment)
+def test_run_folder_must_be_set():
+    result = subprocess.run([sys.executable, SCRIPT, "offset"], capture_output=True, text=True,
+                            env={key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"})
     assert result.returncode != 0
