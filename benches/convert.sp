@@ -63,7 +63,7 @@ if tight = 1
 else
   tran 10n $&tend 0 20n
 end
-rusage time
+rusage time tranpoints traniter
 
 * closed-loop residual and wake-up
 * READY counts only when the loop then holds the electrode within half a trim

@@ -53,7 +53,7 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 set num_threads=1
 save v(dl) v(bit) v(vddd) v(vref)
 tran $&tclk $&tend 0 20n
-rusage time
+rusage time tranpoints traniter
 
 * one sample a clock, between clock edges, for the crossing measure
 linearize v(dl) v(bit) v(vddd) v(vref)

@@ -45,7 +45,7 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood_tr
 set num_threads=1
 save v(bit) i(vvdda) i(vvddd)
 tran 2n $&tend
-rusage time
+rusage time tranpoints traniter
 
 * power over the window
 * IBIAS is drawn from the VDDA node, so its power is in the VDDA current.

@@ -48,7 +48,7 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 set num_threads=1
 save v(dl) v(bit)
 tran 10n $&tend 0 20n
-rusage time
+rusage time tranpoints traniter
 
 * both windows
 * Each window's error is its converted current against the input less the

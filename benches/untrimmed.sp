@@ -65,7 +65,7 @@ Xdut we vref ibias clk pd cal dacen t8 t7 t6 t5 t4 t3 t2 t1 t0 bit vdda vddd 0 d
 set num_threads=1
 save v(dl) v(bit) v(vddd) v(vref)
 tran $&tclk $&tend 0 20n
-rusage time
+rusage time tranpoints traniter
 
 * one sample a clock, between clock edges, for the crossing measure
 linearize v(dl) v(bit) v(vddd) v(vref)
