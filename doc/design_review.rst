@@ -132,3 +132,73 @@ The table lists every finding, serious ones first.
      - ``trim_block`` prints the residual at eight offsets across one step,
        held to half a step by the project's row ``trim_residual`` at every
        corner.
+   * - R1
+     - serious
+     - A whole-macro clock cost 3.2 to 5.7 CPU s, so none of the locked
+       whole-macro rows could run in CI.
+     - Event view of the FDC in the whole-macro testbenches, KLU and device
+       bypass, the default tolerance with a largest step of 20 ns, a lean
+       netlist, a 9-bit trim that leaves no slew after READY, and the offset
+       references measured after one calibration.
+     - The CPU a clock and its attribution in the design notes (section 3);
+       ``.ci/run`` prints its wall and CPU time.
+   * - R2
+     - serious
+     - The transconductor's input noise gives about 118 pA of electrode current
+       noise in 1 kHz, an SNDR near 34 dB.
+     - Current sources at a low gm/I, input pairs of hundreds of um2, trim
+       units at a high overdrive.
+     - ``gm_block`` integrates the electrode current noise from .noise; the
+       project row ``gm_noise`` holds it to 8.4 pA at every corner and both
+       ends of VREF.
+   * - R3
+     - serious
+     - Three time constants leave part of a step on the electrode, and the
+       first build missed +10 nA after 3.2 of them.
+     - Five time constants of the budget's largest (23 us) after the step;
+       Kg held from 0.29 MHz to 2.82 MHz; drift printed beside each error.
+     - ``convert`` and ``psrr`` print ``drift_na``; ``convert`` measures its
+       own time constant and the project row ``convert_wait`` holds the wait
+       to at least five of them; the rows ``quantiser_gain_min`` and
+       ``quantiser_gain_max``.
+   * - R4
+     - serious
+     - With an event-driven FDC and the default tolerance, a numerical flip
+       of the oscillator's latch would read as a design result, and the
+       event view drops the logic's VDDD current from the power.
+     - Integrity counts in every whole-macro run; a tolerance comparison; an
+       equivalence testbench of the two FDC views; power from a testbench
+       with the FDC as transistors.
+     - Project rows on the counts of every whole-macro testbench;
+       ``fdc_equiv`` and the row ``fdc_equivalence``; ``make tolerance``
+       (design notes, section 3); the locked row ``power`` on
+       ``power.power_uw``.
+   * - R5
+     - serious
+     - A flicker spectrum falling as f^-0.84 makes 1.4 uV/rtHz at 1 Hz worth
+       10.4 pA, and the budget left out the steering pair's third harmonic.
+     - The transconductor's line is the integral of its own .noise spectrum;
+       a third-harmonic line in the budget.
+     - The project row ``gm_noise``; the third harmonic waits for the model.
+   * - R6
+     - moderate
+     - Switching spikes and kickback make most of the WE ripple, which
+       corners or extraction can push past 2 mV.
+     - Spikes on WE budgeted at 1 mV at every corner.
+     - ``convert`` prints the double-layer ripple beside the WE ripple at
+       every corner and both ends of VREF (row ``ripple``).
+   * - R7
+     - moderate
+     - A fixed count of clocks to READY passes the wake-up row even when the
+       calibration fails.
+     - ``wake_us`` is printed only when the run's closed-loop residual is
+       within half a trim step (0.25 mV), and the run's length otherwise.
+     - ``convert`` at every corner and both ends of the sweep (row
+       ``wakeup``).
+   * - R8
+     - moderate
+     - The trim step grows towards the ends of the range, 2.2 to 2.6 mV near
+       +/-60 mV in the first build.
+     - 0.4 mV step at tt, at most 0.5 mV over +/-60 mV, 9 bits.
+     - ``trim_block`` at every corner (rows ``trim_step_budget_plus60`` and
+       ``trim_step_budget_minus60``) and at the crossings.
