@@ -9,15 +9,16 @@ LONG        := benches/long.toml
 JOBS        ?= $(shell nproc)
 
 LEVELS      := build/xschem/dogwood_core.spice build/xschem/dogwood.spice
+TRANSISTOR  := build/xschem/dogwood_tr.spice
 SEQUENCER   := build/rtl/dogwood_seq.vvp
 BLOCKS      := gm_block trim_block osc_block dac_block fdc_block seq_block
 INPUTS      := -10 0 10
 
-.PHONY: all build main long test clean setup
+.PHONY: all build main long test clean setup fdc-delays
 
 all: main
 
-build: $(LEVELS) $(SEQUENCER)
+build: $(LEVELS) $(TRANSISTOR) $(SEQUENCER)
 
 # ---------------------------------------------------------------- tools
 setup:
@@ -35,6 +36,24 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
 	grep -q '^\.subckt $* ' $@
 	! grep -q 'IS MISSING' $@
+
+# ---------------------------------------------------------------- transistor-FDC levels
+# Both levels again as dogwood_tr and dogwood_core_tr, with the FDC as kit-cell transistors
+# instead of its event view, so that the power bench counts the logic's VDDD current.
+$(TRANSISTOR): build/xschem/dogwood.spice
+	sed -e 's/^\.subckt dogwood /.subckt dogwood_tr /' \
+	    -e 's/^\.subckt dogwood_core /.subckt dogwood_core_tr /' \
+	    -e 's/ dogwood_core$$/ dogwood_core_tr/' \
+	    -e 's/ dogwood_fdc_event$$/ dogwood_fdc/' $< > $@
+	grep -q '^\.subckt dogwood_tr ' $@
+	grep -q '^\.subckt dogwood_core_tr ' $@
+	grep -q '^xcore .* dogwood_core_tr$$' $@
+	grep -q '^xfdc .* dogwood_fdc$$' $@
+	! grep -q 'dogwood_fdc_event' $@
+
+# ---------------------------------------------------------------- FDC event delays
+fdc-delays:
+	python3 scripts/fdc_delays.py cells/dogwood_fdc_event.spice
 
 # ---------------------------------------------------------------- main job
 # About 2 hours of CPU for each input (1,859 clocks at 3.2 s to 4.5 s), the three run side by side.

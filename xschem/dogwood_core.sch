@@ -77,7 +77,7 @@ C {lab_pin.sym} 400 -280 0 0 {name=l55 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 600 -360 0 1 {name=l56 sig_type=std_logic lab=OSC}
 C {lab_pin.sym} 400 -260 0 0 {name=l57 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 400 -240 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {dogwood_fdc.sym} 900 -300 0 0 {name=xfdc}
+C {dogwood_fdc_event.sym} 900 -300 0 0 {name=xfdc}
 C {lab_pin.sym} 800 -330 0 0 {name=l59 sig_type=std_logic lab=OSC}
 C {lab_pin.sym} 800 -310 0 0 {name=l60 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 1000 -330 0 1 {name=l61 sig_type=std_logic lab=BIT}

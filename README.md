@@ -73,6 +73,7 @@ every failed item is on the pending list.
 |-------------|--------------|
 | `make`      | builds the xschem netlists and the sequencer, then converts -10, 0 and +10 nA at the typical corner and prints the converted current against the input (about two and a half hours, the three inputs side by side) |
 | `make test` | runs the measurement tests and every block testbench at the typical corner |
+| `make fdc-delays` | rewrites the corner delays of the event-driven FDC (`cells/dogwood_fdc_event.spice`) from the kit's Liberty |
 | `bash .ci/run` | installs what CI needs, builds, runs `make test` and then `signoff run` on every configuration |
 
 `make` installs pytest when it is missing, so both commands work on a fresh
