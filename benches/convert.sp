@@ -46,7 +46,15 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 .control
 set num_threads=1
 save v(we) v(dl) v(bit) v(ready) i(vvdda) i(vvddd) v(vref)
+save v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfdc.tog_rise) v(xdut.xcore.xfdc.tog_fall)
 tran 2n $&tend
+
+* integrity record for benches/integrity.py
+set wr_singlescale
+set wr_vecnames
+wrdata integrity.txt v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfdc.tog_rise) v(xdut.xcore.xfdc.tog_fall)
+unset wr_singlescale
+unset wr_vecnames
 
 * wake-up and settling
 let tsettle_from = tstep - 20u

@@ -45,10 +45,18 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 .control
 set num_threads=1
 save v(dl) v(bit) v(vddd)
+save v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfdc.tog_rise) v(xdut.xcore.xfdc.tog_fall)
 setplot const
 let vref_set = vref
 let ramp_start = tramp
 tran $&tclk $&tend
+
+* integrity record for benches/integrity.py
+set wr_singlescale
+set wr_vecnames
+wrdata integrity.txt v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfdc.tog_rise) v(xdut.xcore.xfdc.tog_fall)
+unset wr_singlescale
+unset wr_vecnames
 linearize v(dl) v(bit) v(vddd)
 wrdata ramp.txt v(dl) v(bit) v(vddd)
 echo "vref = $&vref_set" > ramp_settings.txt

@@ -48,7 +48,15 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 .control
 set num_threads=1
 save v(dl) v(bit)
+save v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfdc.tog_rise) v(xdut.xcore.xfdc.tog_fall)
 tran 2n $&tend
+
+* integrity record for benches/integrity.py
+set wr_singlescale
+set wr_vecnames
+wrdata integrity.txt v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfdc.tog_rise) v(xdut.xcore.xfdc.tog_fall)
+unset wr_singlescale
+unset wr_vecnames
 
 * conversion over the 480-clock window
 meas tran bit_avg avg v(bit) from=$&twin to=$&tsquare

@@ -54,10 +54,18 @@ Xdut we vref ibias clk pd cal dacen t6 t5 t4 t3 t2 t1 t0 bit vdda vddd 0 dogwood
 .control
 set num_threads=1
 save v(dl) v(bit) v(vddd)
+save v(xdut.xosc.clock) v(xdut.osc) v(xdut.xfdc.tog_rise) v(xdut.xfdc.tog_fall)
 setplot const
 let vref_set = vref
 let ramp_start = tramp
 tran $&tclk $&tend
+
+* integrity record for benches/integrity.py
+set wr_singlescale
+set wr_vecnames
+wrdata integrity.txt v(xdut.xosc.clock) v(xdut.osc) v(xdut.xfdc.tog_rise) v(xdut.xfdc.tog_fall)
+unset wr_singlescale
+unset wr_vecnames
 linearize v(dl) v(bit) v(vddd)
 wrdata ramp.txt v(dl) v(bit) v(vddd)
 echo "vref = $&vref_set" > ramp_settings.txt

@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# integrity.py    latch integrity counts of whole-macro runs
+# ------------------------------------------------------------------------
+"""Reads the record that a deck writes with wrdata (wr_singlescale and
+wr_vecnames set) and prints comparator_miss and fdc_miss."""
+
+import argparse
+import bisect
+import math
+import os
+import re
+import sys
+
+# node (last part of its path) and the supply that it swings to
+NODES = {"clock": "vdda", "osc": "vdda", "tog_rise": "vddd", "tog_fall": "vddd"}
+
+# Edges are taken with hysteresis between a third and two thirds of the supply.
+LOW = 1 / 3
+HIGH = 2 / 3
+
+# The oscillator's latch and the toggles respond within a few ns. A response must
+# come within this time of its cause, which is shorter than the 91 ns half-period
+# of the oscillator's highest frequency.
+LATENCY = 50e-9
+
+
+class IntegrityError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------ input
+
+def read_record(path):
+    """Time and the four nodes' columns of a wrdata file, by node name."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise IntegrityError(f"cannot read {path}: {error}")
+    if len(lines) < 3:
+        raise IntegrityError(f"{path}: {max(len(lines) - 1, 0)} rows")
+    header = lines[0]
+    if header[0] != "time":
+        raise IntegrityError(f"{path}: no header line starting with time")
+    columns = {}
+    for position, name in enumerate(header[1:], 1):
+        leaf = re.sub(r"^v\((.*)\)$", r"\1", name).split(".")[-1]
+        if leaf in NODES:
+            if leaf in columns:
+                raise IntegrityError(f"{path}: two columns for {leaf}")
+            columns[leaf] = position
+    missing = [node for node in NODES if node not in columns]
+    if missing:
+        raise IntegrityError(f"{path}: no column for {', '.join(missing)}")
+    table = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(header):
+            raise IntegrityError(f"{path}:{number}: {len(fields)} columns, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise IntegrityError(f"{path}:{number}: not a number")
+        if not all(math.isfinite(value) for value in values):
+            raise IntegrityError(f"{path}:{number}: not finite")
+        if table and values[0] < table[-1][0]:
+            raise IntegrityError(f"{path}:{number}: time goes back")
+        table.append(values)
+    times = [row[0] for row in table]
+    return times, {node: [row[position] for row in table] for node, position in columns.items()}
+
+
+# ------------------------------------------------------------------ counts
+
+def edges(times, values, supply):
+    """Rising and falling edge times of one node.
+
+    A node starts in the state that it first reaches, so the settling of the
+    operating point gives no edge. Power-down holds the oscillator's latch in
+    reset, so a record that starts in power-down starts with OSC at rest."""
+    low, high = LOW * supply, HIGH * supply
+    rising, falling = [], []
+    state = None
+    for index, value in enumerate(values):
+        if value >= high and state is not True:
+            if state is False:
+                rising.append(_crossing(times, values, index, high))
+            state = True
+        elif value <= low and state is not False:
+            if state is True:
+                falling.append(_crossing(times, values, index, low))
+            state = False
+    return rising, falling
+
+
+def _crossing(times, values, index, level):
+    if index == 0 or values[index] == values[index - 1]:
+        return times[index]
+    share = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return times[index - 1] + share * (times[index] - times[index - 1])
+
+
+def misses(causes, responses, end, latency=LATENCY):
+    """Causes not followed by exactly one response within the latency.
+
+    A response before the first cause, or later than the latency after the
+    cause before it, counts as a miss. The last cause may lack its response
+    while it is younger than the latency at the end of the record (an edge in
+    flight)."""
+    causes = sorted(causes)
+    responses = sorted(responses)
+    if not causes:
+        return len(responses)
+    count = bisect.bisect_left(responses, causes[0])
+    for index, cause in enumerate(causes):
+        stop = causes[index + 1] if index + 1 < len(causes) else math.inf
+        deadline = min(cause + latency, stop)
+        first = bisect.bisect_left(responses, cause)
+        middle = bisect.bisect_left(responses, deadline)
+        last = bisect.bisect_left(responses, stop)
+        inside, outside = middle - first, last - middle
+        if inside == 0 and outside == 0 and stop == math.inf and end < cause + latency:
+            continue
+        count += abs(inside - 1) + outside
+    return count
+
+
+def integrity(times, nodes, vdda, vddd, latency=LATENCY):
+    supplies = {"vdda": vdda, "vddd": vddd}
+    found = {node: edges(times, nodes[node], supplies[supply]) for node, supply in NODES.items()}
+    end = times[-1]
+    firings = found["clock"][0]
+    osc_rising, osc_falling = found["osc"]
+    toggles_rise = sorted(found["tog_rise"][0] + found["tog_rise"][1])
+    toggles_fall = sorted(found["tog_fall"][0] + found["tog_fall"][1])
+    return {
+        "comparator_firings": len(firings),
+        "osc_edges": len(osc_rising) + len(osc_falling),
+        "fdc_toggles": len(toggles_rise) + len(toggles_fall),
+        "comparator_miss": misses(firings, osc_rising + osc_falling, end, latency),
+        "fdc_miss": (misses(osc_rising, toggles_rise, end, latency)
+                     + misses(osc_falling, toggles_fall, end, latency)),
+    }
+
+
+# ------------------------------------------------------------------ command
+
+def _supply(value, variable):
+    if value is None:
+        value = os.environ.get(variable)
+    if value is None:
+        raise IntegrityError(f"no supply level: give it or set {variable}")
+    try:
+        level = float(value)
+    except ValueError:
+        raise IntegrityError(f"{variable}: not a number: {value}")
+    if not level > 0:
+        raise IntegrityError(f"{variable}: {level} is not a supply")
+    return level
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="latch integrity counts of a whole-macro run")
+    parser.add_argument("record", nargs="?", help="wrdata file (default: integrity.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--vdda", help="analog supply (default: $SIGNOFF_VDD)")
+    parser.add_argument("--vddd", help="digital supply (default: $SIGNOFF_VDDD)")
+    options = parser.parse_args(arguments)
+    try:
+        path = options.record
+        if path is None:
+            folder = os.environ.get("SIGNOFF_DIR")
+            if not folder:
+                raise IntegrityError("no record given and SIGNOFF_DIR is not set")
+            path = os.path.join(folder, "integrity.txt")
+        vdda = _supply(options.vdda, "SIGNOFF_VDD")
+        vddd = _supply(options.vddd, "SIGNOFF_VDDD")
+        times, nodes = read_record(path)
+        figures = integrity(times, nodes, vdda, vddd)
+    except IntegrityError as error:
+        print(f"integrity.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
