@@ -59,7 +59,7 @@ fdc-delays:
 # About 2 hours of CPU for each input (1,859 clocks at 3.2 s to 4.5 s), the three run side by side.
 main: setup build
 	signoff sim $(LONG) convert --corner tt --at iin=-10,0,10 \
-	    | grep -E '^convert|^Not' | sed 's/, /\n    /g' | grep -E '^convert|converted_na|target_na|error_na|wake_us|settle_us'
+	    | grep -E '^convert|^Not' | sed 's/, /\n    /g' | grep -E '^convert|converted_na|target_na|error_na|wake_us|settle_us|comparator_miss|fdc_miss'
 
 # ---------------------------------------------------------------- long testbenches
 long: setup build

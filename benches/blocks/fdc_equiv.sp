@@ -20,8 +20,8 @@ rclk_ev clk_source clk_ev 100
 * ---------------------------------------------------------------- oscillator
 * Edge k is centred at clock edge 4 + k * half, moved by offset + k * drift, so a
 * run with a whole number of clocks a half-period walks its edges through the CLK
-* rising edge in steps of drift. The 50 ps ramp into 2 kOhm and 2 fF gives the
-* oscillator's 20 % to 80 % edge of about 40 ps.
+* rising edge in steps of drift. The 50 ps ramp through 2 kOhm gives a 31 ps edge
+* (20 % to 80 %) at the FDC, as the oscillator's own 31 ps to 42 ps at tt.
 .param edge=50p
 .param first={tclk/2 + 0.5n + 4*tclk + offset}
 .param period={2*(half*tclk + drift)}
@@ -32,7 +32,7 @@ cw_osc_tr osc_tr 0 2f
 cw_osc_ev osc_ev 0 2f
 
 * ---------------------------------------------------------------- views
-* BIT carries the switch driver's input and the macro's wire estimate.
+* BIT carries about the gate of the switch driver's input inverter.
 xtr   osc_tr clk_tr bit_tr vddd 0 dogwood_fdc
 xev   osc_ev clk_ev bit_ev vddd 0 dogwood_fdc_event
 cbit_tr bit_tr 0 5f
