@@ -51,6 +51,7 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 .control
 set num_threads=1
 save v(we) v(dl) v(bit) v(ready) v(vref) i(vvdda)
+save v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfdc.tog_rise) v(xdut.xcore.xfdc.tog_fall)
 
 * solver setting
 * The loop's own time constant, not the clock, sets the largest step. The
@@ -64,6 +65,13 @@ else
   tran 10n $&tend 0 20n
 end
 rusage time tranpoints traniter
+
+* integrity record for benches/integrity.py
+set wr_singlescale
+set wr_vecnames
+wrdata integrity.txt v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfdc.tog_rise) v(xdut.xcore.xfdc.tog_fall)
+unset wr_singlescale
+unset wr_vecnames
 
 * closed-loop residual and wake-up
 * READY counts only when the loop then holds the electrode within half a trim

@@ -52,8 +52,16 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 .control
 set num_threads=1
 save v(dl) v(bit) v(vddd) v(vref)
+save v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfdc.tog_rise) v(xdut.xcore.xfdc.tog_fall)
 tran $&tclk $&tend 0 20n
 rusage time tranpoints traniter
+
+* integrity record for benches/integrity.py
+set wr_singlescale
+set wr_vecnames
+wrdata integrity.txt v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfdc.tog_rise) v(xdut.xcore.xfdc.tog_fall)
+unset wr_singlescale
+unset wr_vecnames
 
 * one sample a clock, between clock edges, for the crossing measure
 linearize v(dl) v(bit) v(vddd) v(vref)

@@ -44,8 +44,16 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood_tr
 .control
 set num_threads=1
 save v(bit) i(vvdda) i(vvddd)
+save v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfdc.tog_rise) v(xdut.xcore.xfdc.tog_fall)
 tran 2n $&tend
 rusage time tranpoints traniter
+
+* integrity record for benches/integrity.py
+set wr_singlescale
+set wr_vecnames
+wrdata integrity.txt v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfdc.tog_rise) v(xdut.xcore.xfdc.tog_fall)
+unset wr_singlescale
+unset wr_vecnames
 
 * power over the window
 * IBIAS is drawn from the VDDA node, so its power is in the VDDA current.

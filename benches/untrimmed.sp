@@ -64,8 +64,16 @@ Xdut we vref ibias clk pd cal dacen t8 t7 t6 t5 t4 t3 t2 t1 t0 bit vdda vddd 0 d
 .control
 set num_threads=1
 save v(dl) v(bit) v(vddd) v(vref)
+save v(xdut.xosc.clock) v(xdut.osc) v(xdut.xfdc.tog_rise) v(xdut.xfdc.tog_fall)
 tran $&tclk $&tend 0 20n
 rusage time tranpoints traniter
+
+* integrity record for benches/integrity.py
+set wr_singlescale
+set wr_vecnames
+wrdata integrity.txt v(xdut.xosc.clock) v(xdut.osc) v(xdut.xfdc.tog_rise) v(xdut.xfdc.tog_fall)
+unset wr_singlescale
+unset wr_vecnames
 
 * one sample a clock, between clock edges, for the crossing measure
 linearize v(dl) v(bit) v(vddd) v(vref)
