@@ -77,13 +77,18 @@ let start_balance = $balance
 * edges are counted on the waveform first, and the mean period is timed from the
 * second edge to the last only where at least four were found, so a stopped or slow
 * oscillator gives -1 rather than a failed measure.
-let targets = vector(3)
-let targets[0] = 2.5
-let targets[1] = 1.5
-let targets[2] = 0.5
-let found = vector(3)*0
-let crossing = vector(3)*0
-let points = 20
+let goals = 7
+let targets = vector(goals)
+let targets[0] = 2.82
+let targets[1] = 2.5
+let targets[2] = 2.0
+let targets[3] = 1.5
+let targets[4] = 1.0
+let targets[5] = 0.5
+let targets[6] = 0.29
+let found = vector(goals)*0
+let crossing = vector(goals)*0
+let points = 36
 let frequency = vector(points)*0 - 1
 let offset = vector(points)*0
 let job = 0
@@ -114,7 +119,7 @@ while (job < points) & (ok = 1)
   * A point within 1% of the target is close enough: the secant through it and the
   * next nearest point then misses the crossing by under 0.1 uV for any curvature
   * within the loop's budget.
-  while (simulate = 0) & (goal < 3) & (ok = 1)
+  while (simulate = 0) & (goal < goals) & (ok = 1)
     let target = targets[goal]
     let nearest = -1
     let second = -1
@@ -208,24 +213,53 @@ end
 * figures
 * ------------------------------------------------------------------------
 * For a sine sweep of frequency the three-point second harmonic holds up to fifth
-* order in the curve.
-if (ok = 1) & (found[0] = 1) & (found[1] = 1) & (found[2] = 1)
-  let v_0p5 = 1000*crossing[2]
-  let v_1p5 = 1000*crossing[1]
-  let v_2p5 = 1000*crossing[0]
-  * The frequency falls as WE rises; the gain is printed as a magnitude.
+* order in the curve. Kg is taken over each of the six segments between the seven
+* targets, and the frequency falls as WE rises, so the gain is printed as a magnitude.
+let all_found = 1
+let k = 0
+while k < goals
+  if found[k] = 0
+    let all_found = 0
+  end
+  let k = k + 1
+end
+if (ok = 1) & (all_found = 1)
+  let v_0p5 = 1000*crossing[5]
+  let v_1p5 = 1000*crossing[3]
+  let v_2p5 = 1000*crossing[1]
   let gain = 2/abs(v_2p5 - v_0p5)
   let hd2 = 1000*abs(v_0p5 + v_2p5 - 2*v_1p5)/4
+  let kg_min = 1e9
+  let kg_max = 0
+  let k = 0
+  while k < goals - 1
+    let segment = (targets[k] - targets[k + 1])/abs(1000*(crossing[k] - crossing[k + 1]))
+    if segment < kg_min
+      let kg_min = segment
+    end
+    if segment > kg_max
+      let kg_max = segment
+    end
+    let k = k + 1
+  end
+  let v_0p29 = 1000*crossing[6]
+  let v_2p82 = 1000*crossing[0]
+  echo "v_0p29_mv = $&v_0p29"
   echo "v_0p5_mv = $&v_0p5"
   echo "v_1p5_mv = $&v_1p5"
   echo "v_2p5_mv = $&v_2p5"
+  echo "v_2p82_mv = $&v_2p82"
   echo "kg_ghz_per_v = $&gain"
+  echo "kg_min_ghz_per_v = $&kg_min"
+  echo "kg_max_ghz_per_v = $&kg_max"
   echo "we_hd2_uv = $&hd2"
   echo "transients = $&job"
 else
-  echo "error: the search did not reach 0.5, 1.5 and 2.5 MHz"
+  echo "error: the search did not reach every target from 0.29 MHz to 2.82 MHz"
   echo "we_hd2_uv = -1"
   echo "kg_ghz_per_v = -1"
+  echo "kg_min_ghz_per_v = -1"
+  echo "kg_max_ghz_per_v = -1"
 end
 .endc
 .end
