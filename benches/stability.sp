@@ -16,7 +16,9 @@ RPD    0 pd 1k
 
 * trim at mid-scale, loop closed on the electrode input
 VHI    hi 0 {vddd}
-RT6    hi t6 1k
+RT8    hi t8 1k
+RT7    0 t7 1k
+RT6    0 t6 1k
 RT5    0 t5 1k
 RT4    0 t4 1k
 RT3    0 t3 1k
@@ -27,17 +29,31 @@ RCAL   0 cal 1k
 
 Xbias  ibias pd nb pb nc pc vdda 0 dogwood_bias
 * the self-bias loop is broken where the level above joins CMS to CMG
-Xgm    vref vref cal pd nb pb nc pc outp outn foldp foldn cms cmg vdda 0 dogwood_gm
+Xgm    vref vref cal pd nb pb nc pc outp outn foldp foldn cms cmg nt vdda 0 dogwood_gm
 VINJ   cmg cms dc 0 ac 1
-Xtrim  t6 t5 t4 t3 t2 t1 t0 cal pd nb foldp foldn vdda 0 dogwood_trim
+IINJ   0   cmg dc 0 ac 0
+Xtrim  t8 t7 t6 t5 t4 t3 t2 t1 t0 cal pd nb nt foldp foldn vdda 0 dogwood_trim
 Xosc   outp outn pd nb pb osc vdda 0 dogwood_osc
 
 .control
 set num_threads=1
 
-* voltage injection at the break, loop gain T = -v(cms)/v(cmg)
+* ------------------------------------------------------------------------
+* loop gain by double injection
+* ------------------------------------------------------------------------
+* CMG drives about 1.5 pF of gates against the 2.7 MOhm of CMS, so a voltage
+* injection alone reads the capacitive feed-through as loop gain above 1 MHz.
+* A second run injects current at the same point, and the two are combined
+* (Middlebrook): T = (Tv Ti - 1)/(Tv + Ti + 2).
 ac dec 20 10 1g
-let loop = -v(cms)/v(cmg)
+let voltage = -v(cms)/v(cmg)
+set first = $curplot
+alter vinj ac=0
+alter iinj ac=1
+ac dec 20 10 1g
+let current = i(vinj)/(1 - i(vinj))
+let voltage = {$first}.voltage
+let loop = (voltage*current - 1)/(voltage + current + 2)
 let loop_mag = mag(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac gain_dc find loop_mag at=10

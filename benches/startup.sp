@@ -20,7 +20,9 @@ RPD    pd_s pd 100
 
 * trim at mid-scale, calibration switch closed as during wake-up
 VHI    hi 0 {vddd}
-RT6    hi t6 1k
+RT8    hi t8 1k
+RT7    0 t7 1k
+RT6    0 t6 1k
 RT5    0 t5 1k
 RT4    0 t4 1k
 RT3    0 t3 1k
@@ -31,22 +33,54 @@ RCAL   hi cal 1k
 
 * transconductor with its own supply feed, trim and oscillator as its loads
 Xbias  ibias pd nb pb nc pc vdda 0 dogwood_bias
-Xgm    vref vref cal pd nb pb nc pc outp outn foldp foldn cms cms vdda_gm 0 dogwood_gm
-Xtrim  t6 t5 t4 t3 t2 t1 t0 cal pd nb foldp foldn vdda 0 dogwood_trim
+Xgm    vref vref cal pd nb pb nc pc outp outn foldp foldn cms cms nt vdda_gm 0 dogwood_gm
+Xtrim  t8 t7 t6 t5 t4 t3 t2 t1 t0 cal pd nb nt foldp foldn vdda 0 dogwood_trim
 Xosc   outp outn pd nb pb osc vdda 0 dogwood_osc
 
 .control
 set num_threads=1
-save i(vgm)
+save i(vgm) v(cms)
 tran 2n $&tend
 let igm = i(vgm)
 let tfinal = tend - 1u
 meas tran ifinal avg igm from=$&tfinal to=$&tend
-let i90 = 0.9*ifinal
-meas tran t90 when igm=i90 rise=1 from=$&tpd
-let time_us = (t90 - tpd)*1e6
-let ifinal_ua = ifinal*1e6
+meas tran cmfinal avg v(cms) from=$&tfinal to=$&tend
+
+* settling
+* The supply current overshoots while the start-up device pulls the reference up,
+* so its first crossing of 90% says nothing, and the oscillator's edges put
+* spikes of about 10% on it. The current is therefore averaged over 200 ns
+* windows, and the time is taken to the end of the last window outside 10% of
+* the final current. The common mode is taken to the last sample more than 20 mV
+* from its final value.
+let span         = 200n
+let windows      = floor((tend - tpd)/span)
+let current_last = tpd
+let window = 0
+while window < windows
+  let start = tpd + window*span
+  let stop  = start + span
+  meas tran level avg igm from=$&start to=$&stop
+  if abs(level - ifinal) > 0.1*abs(ifinal)
+    let current_last = stop
+  end
+  let window = window + 1
+end
+let mode_last = tpd
+let index = 0
+while index < length(time)
+  if time[index] > tpd
+    if abs(v(cms)[index] - cmfinal) > 0.02
+      let mode_last = time[index]
+    end
+  end
+  let index = index + 1
+end
+let time_us    = (current_last - tpd)*1e6
+let cm_time_us = (mode_last - tpd)*1e6
+let ifinal_ua  = ifinal*1e6
 echo "ifinal_ua = $&ifinal_ua"
 echo "time_us = $&time_us"
+echo "cm_time_us = $&cm_time_us"
 .endc
 .end

@@ -1,57 +1,164 @@
 * ------------------------------------------------------------------------
 * dogwood_gm.spice    complementary folded-cascode electrode transconductor
 * ------------------------------------------------------------------------
-.subckt dogwood_gm WE VREF CAL PD NB PB NC PC OUTP OUTN FOLDP FOLDN CMS CMG VDDA VSS
+.subckt dogwood_gm WE VREF CAL PD NB PB NC PC OUTP OUTN FOLDP FOLDN CMS CMG NT VDDA VSS
+
+* NB, PB, NC and PC are not used. The transconductor biases itself from its own
+* constant-gm reference, so that its gain tracks the poly loads over corners.
 
 * control complements
 XCALP  CALB CAL VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCALN  CALB CAL VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCALN  CALB CAL VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPDP   PDB  PD  VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPDN   PDB  PD  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input switch, WE side open while CAL is high
-* Minimum devices keep the diffusion on WE, and so its leakage, small.
-XSWN   WE  CALB INP VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWP   WE  CAL  INP VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSRN   VREF CAL  INP VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN   WE   CALB INP VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, its channel noise below 0.5 pA
+XSWP   WE   CAL  INP VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the upper end of the sweep
+XSRN   VREF CAL  INP VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, off across WE in conversion
 XSRP   VREF CALB INP VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* nMOS input pair, 1.2 uA tail
-* W*L = 16 um2 holds the pair near 1 mV sigma and its flicker below budget.
-XMN1   FOLDN INP  TN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMN2   FOLDP VREF TN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMTN   TN    NB   VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* ------------------------------------------------------------------------
+* constant-gm reference
+* ------------------------------------------------------------------------
+* XR1 runs at the current density of the nMOS pair, so the pair's gm is a fixed
+* multiple of 1/RB. RB and the loads are the same poly, which holds the gain.
+XR1    NR   NR   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair density at 0.26 uA
+XR2A   PR   NR   RS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four copies, K = 4
+XR2B   PR   NR   RS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR2C   PR   NR   RS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR2D   PR   NR   RS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRB    RS   VSS  VSS       sky130_fd_pr__res_high_po  w=0.35 l=199.7 $ 200 kOhm, 0.26 uA at tt
+XRP1   PR   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PR unit, long against drain-voltage error
+XRP2   NR   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pMOS input pair, 1.2 uA tail
-XMP1   FBN INP  TP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP2   FBP VREF TP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMTP   TP  PB   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* start-up
+* SU is high while NR is low and pulls PR down until the reference runs. The pull-up
+* draws about 50 nA in operation and is cut by PD.
+XSU1   SUA  PD   VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSU2   SUB  NR   SUA  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.5  l=16  ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak pull-up, W 0.5 for the ss model check
+XSU3   SU   NR   SUB  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.5  l=16  ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSU4   SU   NR   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wins over the pull-up once NR runs
+XSU5   SU   PD   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSU6   PR   SU   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* top fold sources and cascodes
-* 1.5 uA leaves 0.9 uA in each cascode with the nMOS pair balanced.
-XMFP   FOLDP PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMFN   FOLDN PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMCPP  OUTP  PC FOLDP VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCPN  OUTN  PC FOLDN VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ------------------------------------------------------------------------
+* bias lines, each one PR unit
+* ------------------------------------------------------------------------
+* nMOS tail line, also taken by the trim array
+XNTS   NT   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNTD   NT   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit, weak inversion, low tail headroom
 
-* bottom cascodes and self-biased sinks
-* The sinks take their gate (CMG) from the output common mode (CMS). The loop is closed by the
-* level above, which joins CMS to CMG, so that a bench can break it there.
-XMCNP  OUTP  NC FBP VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCNN  OUTN  NC FBN VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSP   FBP   CMG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN   FBN   CMG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fold source line
+XPFS   PF   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPFD   PF   PF   VDDA VDDA sky130_fd_pr__pfet_01v8     w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ fold unit, 0.3 V overdrive
 
-* triode loads to the common-mode node
-* Two long LVT pMOS in series per side make about 5 MOhm, which sets the gain near 180.
-* Each sits in its own well at CMS to keep the body effect out of the load.
-XMLP1  OUTP VSS LP  CMS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMLP2  LP   VSS CMS CMS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMLN1  OUTN VSS LN  CMS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMLN2  LN   VSS CMS CMS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* current-switch line
+XSWS   SWG  NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSWD   SWG  SWG  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ SWG one PR drop below VDDA
 
-* start-up clamp
-* The sink gates are held at VSS in power-down, so the loop restarts from sinks off
-* and the fold sources charge the outputs up to their operating point.
-XCLCM  CMG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* top cascode line
+* PCG follows the output common mode down by one nMOS drop, which holds the fold
+* nodes near 1.0 V at every corner and leaves the trim units their headroom.
+XPCF   VDDA CMG  PCG  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XPCS   PCG  NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* power-down clamps
+XCLNR  NR   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCLPR  PR   PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCLNT  NT   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCLPF  PF   PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCLSW  SWG  PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCLPC  PCG  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCLCM  CMG  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------
+* input pairs
+* ------------------------------------------------------------------------
+* Both pairs sit in moderate inversion, so that the trim step grows little at
+* +/-60 mV, and their 400 um2 gates hold flicker and offset down.
+XMN1   FOLDN INP  TN  VSS  sky130_fd_pr__nfet_01v8_lvt w=40  l=10 ad=11.6 as=11.6 pd=80.58  ps=80.58  $ 1 uA, 23 uS, 0.39 mV sigma
+XMN2   FOLDP VREF TN  VSS  sky130_fd_pr__nfet_01v8_lvt w=40  l=10 ad=11.6 as=11.6 pd=80.58  ps=80.58
+XMP1   FBN   INP  TP  VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=4  ad=29   as=29   pd=200.58 ps=200.58 $ 1 uA, 19 uS, 0.77 mV sigma
+XMP2   FBP   VREF TP  VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=4  ad=29   as=29   pd=200.58 ps=200.58
+
+* nMOS tail, eight NT units
+XTN1   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTN2   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTN3   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTN4   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTN5   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTN6   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTN7   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTN8   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pMOS tail, eight PR units
+XTP1   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP2   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP3   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP4   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP5   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP6   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP7   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP8   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* current switch
+* As the pMOS tail runs out of headroom (VREF high, VDDA low) XSW takes its current
+* and 5/4 of it joins the nMOS tail, which keeps the total gm within a few percent.
+XSW    SWM  SWG  TP   VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, sharp hand-over
+XSWM1  SWM  SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT units, four in
+XSWM2  SWM  SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSWM3  SWM  SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSWM4  SWM  SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSWO1  TN   SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ five out
+XSWO2  TN   SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSWO3  TN   SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSWO4  TN   SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSWO5  TN   SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ------------------------------------------------------------------------
+* folded cascode
+* ------------------------------------------------------------------------
+* fold sources, four PF units a side
+* Long standard-Vt devices at 0.3 V overdrive keep their gm, and so their noise,
+* a fifth of the pairs'. The trim array adds its mid-scale current here too.
+XFP1   FOLDP PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XFP2   FOLDP PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XFP3   FOLDP PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XFP4   FOLDP PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XFN1   FOLDN PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XFN2   FOLDN PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XFN3   FOLDN PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XFN4   FOLDN PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
+
+* cascodes
+XMCPP  OUTP  PCG FOLDP VDDA sky130_fd_pr__pfet_01v8_lvt w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 2 for output resistance
+XMCPN  OUTN  PCG FOLDN VDDA sky130_fd_pr__pfet_01v8_lvt w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCNP  OUTP  CMG FBP   VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ LVT and wide, so FB sits above the sinks' saturation
+XMCNN  OUTN  CMG FBN   VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* self-biased sinks
+* The sinks and the bottom cascodes take their gate (CMG) from the output common
+* mode (CMS), joined by the level above so that a bench can break the loop there.
+* Each sink drops 0.3 V on its poly resistor, which cuts its gm and flicker.
+XMSP   FBP   CMG SP    VSS  sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ standard Vt, one Vt step above the cascode
+XMSN   FBN   CMG SN    VSS  sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRSP   SP    VSS VSS        sky130_fd_pr__res_high_po w=0.35 l=129.5 $ 130 kOhm
+XRSN   SN    VSS VSS        sky130_fd_pr__res_high_po w=0.35 l=129.5
+
+* loads
+* Poly, like RB, so that the gain (gm times load) holds over corners. XCMI lifts
+* CMS 0.15 V above the outputs for the sinks' gate drive.
+XRLP   OUTP  CMS VSS        sky130_fd_pr__res_high_po w=0.35 l=5498.5 $ 5.5 MOhm, gain 220
+XRLN   OUTN  CMS VSS        sky130_fd_pr__res_high_po w=0.35 l=5498.5
+XCMI   CMS   PR  VDDA VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 55 nA
+
+* common-mode feed-forward
+* CMG carries about 1.5 pF of gates, which with the 2.7 MOhm behind CMS puts a
+* pole near 40 kHz in the self-bias loop. These capacitors carry the outputs'
+* common mode past the loads and lift the loop's margin from 41 to 81 degrees.
+XCFP   OUTP  CMS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF
+XCFN   OUTN  CMS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * wire estimates
 CWINP  INP   VSS 2f
@@ -61,4 +168,9 @@ CWFP   FOLDP VSS 2f
 CWFN   FOLDN VSS 2f
 CWCM   CMS   VSS 1f
 CWCG   CMG   VSS 1f
+CWNR   NR    VSS 1f
+CWPR   PR    VSS 2f
+CWNT   NT    VSS 2f
+CWTN   TN    VSS 1f
+CWTP   TP    VSS 1f
 .ends dogwood_gm

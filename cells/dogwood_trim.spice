@@ -1,84 +1,297 @@
 * ------------------------------------------------------------------------
-* dogwood_trim.spice    binary offset trim with switched half step
+* dogwood_trim.spice    nine-bit offset trim with switched half step
 * ------------------------------------------------------------------------
-.subckt dogwood_trim T6 T5 T4 T3 T2 T1 T0 CAL PD NB FOLDP FOLDN VDDA VSS
+.subckt dogwood_trim T8 T7 T6 T5 T4 T3 T2 T1 T0 CAL PD NB NT FOLDP FOLDN VDDA VSS
+
+* NB is not used. The units take their current from the transconductor's tail
+* line (NT), so that the step follows its gm over corners.
 
 * control complements
 * High-threshold, 0.5 um devices keep the inverters' leakage out of the power-down current.
-XIT6BP  T6B T6 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT6BN  T6B T6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT5BP  T5B T5 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT5BN  T5B T5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT4BP  T4B T4 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT4BN  T4B T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT3BP  T3B T3 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT3BN  T3B T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2BP  T2B T2 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT2BN  T2B T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT1BP  T1B T1 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT1BN  T1B T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT0BP  T0B T0 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT0BN  T0B T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XICALBP CALB CAL VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XICALBN CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIPDBP  PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIPDBN  PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT8P   T8B  T8  VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIT8N   T8B  T8  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIT7P   T7B  T7  VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIT7N   T7B  T7  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIT6P   T6B  T6  VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIT6N   T6B  T6  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIT5P   T5B  T5  VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIT5N   T5B  T5  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIT4P   T4B  T4  VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIT4N   T4B  T4  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIT3P   T3B  T3  VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIT3N   T3B  T3  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIT2P   T2B  T2  VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIT2N   T2B  T2  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIT1P   T1B  T1  VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIT1N   T1B  T1  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIT0P   T0B  T0  VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIT0N   T0B  T0  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XICALP  CALB CAL VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XICALN  CALB CAL VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIPDP   PDB  PD  VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIPDN   PDB  PD  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* trim line
-* A copy of the transconductor's nMOS tail at 0.42 uA feeds a diode of 26 units, so one
-* unit carries 16 nA and the step tracks the pairs' gm over corners.
-XRT     PT NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDT     PT PT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=26 mult=26 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCLPT   PT PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ------------------------------------------------------------------------
+* unit line
+* ------------------------------------------------------------------------
+* Four copies of a tail unit (1.0 uA at tt, half the nMOS tail) feed a diode of
+* twenty units, so a unit carries 1/40 of the tail (52 nA) and the LSB 1/320 (6.5 nA).
+* A unit is two 15 um devices in series, 0.35 V of overdrive, so the 256 units on
+* each fold node add about a tenth of the pairs' noise. The line carries about
+* 6 pF of gates, and the full micro-amp settles it within 5 us of power-up.
+XRT1   PT  NT  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail units
+XRT2   PT  NT  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRT3   PT  NT  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRT4   PT  NT  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDT1a  DM1  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT1b  PT   PT  DM1  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT2a  DM2  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT2b  PT   PT  DM2  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT3a  DM3  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT3b  PT   PT  DM3  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT4a  DM4  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT4b  PT   PT  DM4  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT5a  DM5  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT5b  PT   PT  DM5  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT6a  DM6  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT6b  PT   PT  DM6  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT7a  DM7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT7b  PT   PT  DM7  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT8a  DM8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT8b  PT   PT  DM8  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT9a  DM9  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT9b  PT   PT  DM9  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT10a DM10 PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT10b PT   PT  DM10 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT11a DM11 PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT11b PT   PT  DM11 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT12a DM12 PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT12b PT   PT  DM12 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT13a DM13 PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT13b PT   PT  DM13 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT14a DM14 PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT14b PT   PT  DM14 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT15a DM15 PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT15b PT   PT  DM15 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT16a DM16 PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT16b PT   PT  DM16 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT17a DM17 PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT17b PT   PT  DM17 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT18a DM18 PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT18b PT   PT  DM18 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT19a DM19 PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT19b PT   PT  DM19 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT20a DM20 PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDT20b PT   PT  DM20 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCLPT  PT  PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* binary units
-* Every bit repeats one 0.42 um by 4 um unit with m, so all share one model bin and the
-* weights stay binary. The kit's mult scales the mismatch of each bit with its unit count.
-* bit 6, 64 units
-XU6     U6 PT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS6P    FOLDP T6B U6 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS6N    FOLDN T6 U6 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* bit 5, 32 units
-XU5     U5 PT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS5P    FOLDP T5B U5 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS5N    FOLDN T5 U5 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* bit 4, 16 units
-XU4     U4 PT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS4P    FOLDP T4B U4 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS4N    FOLDN T4 U4 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* bit 3, 8 units
-XU3     U3 PT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS3P    FOLDP T3B U3 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS3N    FOLDN T3 U3 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* bit 2, 4 units
-XU2     U2 PT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS2P    FOLDP T2B U2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS2N    FOLDN T2 U2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* bit 1, 2 units
-XU1     U1 PT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS1P    FOLDP T1B U1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS1N    FOLDN T1 U1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* bit 0, 1 unit
-XU0     U0 PT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS0P    FOLDP T0B U0 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS0N    FOLDN T0 U0 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* divider gate line
+* One diode drop below VDDA at a high density, about 1.3 V, leaves the divided
+* unit 0.3 V across its devices and the divider 0.35 V above the fold nodes.
+XRC    PTC NT  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
+XDC    PTC PTC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow, Vsg of a unit plus a divider
+XCLPC  PTC PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* half-step unit
-* Two units in series give half a unit. It sits on FOLDN while CAL is high and moves to FOLDP
-* when CAL falls, so the truncating search ends half a step towards the rejected code.
-XH1     HM PT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XH2     H PT HM VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSHP    FOLDP CAL H VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSHN    FOLDN CALB H VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ------------------------------------------------------------------------
+* binary units, bits 8 to 3
+* ------------------------------------------------------------------------
+* Every bit repeats the one unit, so all bits share one model bin and each unit
+* draws its own mismatch. A high bit steers its units to FOLDP, a low bit to FOLDN.
+* bit 8, 32 units
+XU8_1a  M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_1b  U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_2a  M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_2b  U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_3a  M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_3b  U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_4a  M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_4b  U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_5a  M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_5b  U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_6a  M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_6b  U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_7a  M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_7b  U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_8a  M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_8b  U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_9a  M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_9b  U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_10a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_10b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_11a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_11b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_12a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_12b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_13a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_13b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_14a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_14b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_15a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_15b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_16a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_16b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_17a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_17b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_18a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_18b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_19a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_19b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_20a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_20b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_21a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_21b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_22a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_22b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_23a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_23b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_24a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_24b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_25a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_25b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_26a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_26b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_27a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_27b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_28a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_28b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_29a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_29b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_30a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_30b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_31a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_31b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_32a M8  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU8_32b U8  PT  M8   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS8P   FOLDP T8B U8 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XS8N   FOLDN T8  U8 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* bit 7, 16 units
+XU7_1a  M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_1b  U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_2a  M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_2b  U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_3a  M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_3b  U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_4a  M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_4b  U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_5a  M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_5b  U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_6a  M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_6b  U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_7a  M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_7b  U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_8a  M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_8b  U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_9a  M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_9b  U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_10a M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_10b U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_11a M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_11b U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_12a M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_12b U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_13a M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_13b U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_14a M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_14b U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_15a M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_15b U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_16a M7  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU7_16b U7  PT  M7   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS7P   FOLDP T7B U7 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XS7N   FOLDN T7  U7 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* bit 6, 8 units
+XU6_1a  M6  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU6_1b  U6  PT  M6   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU6_2a  M6  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU6_2b  U6  PT  M6   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU6_3a  M6  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU6_3b  U6  PT  M6   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU6_4a  M6  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU6_4b  U6  PT  M6   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU6_5a  M6  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU6_5b  U6  PT  M6   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU6_6a  M6  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU6_6b  U6  PT  M6   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU6_7a  M6  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU6_7b  U6  PT  M6   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU6_8a  M6  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU6_8b  U6  PT  M6   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS6P   FOLDP T6B U6 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XS6N   FOLDN T6  U6 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* bit 5, 4 units
+XU5_1a  M5  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU5_1b  U5  PT  M5   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU5_2a  M5  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU5_2b  U5  PT  M5   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU5_3a  M5  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU5_3b  U5  PT  M5   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU5_4a  M5  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU5_4b  U5  PT  M5   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS5P   FOLDP T5B U5 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XS5N   FOLDN T5  U5 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* bit 4, 2 units
+XU4_1a  M4  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU4_1b  U4  PT  M4   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU4_2a  M4  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU4_2b  U4  PT  M4   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS4P   FOLDP T4B U4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS4N   FOLDN T4  U4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* bit 3, 1 unit
+XU3_1a  M3  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU3_1b  U3  PT  M3   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3P   FOLDP T3B U3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3N   FOLDN T3  U3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------
+* bits 2 to 0 and the half step
+* ------------------------------------------------------------------------
+* One more unit is split by sixteen equal devices into eighths of itself: eight
+* for bit 2, four for bit 1, two for bit 0, one for the half step and one to VSS,
+* so the total stays constant. The split is exact at nominal, which keeps the
+* weights binary where a unit of LSB size would need a 240 um channel.
+XUDa   MD  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XUDb   UD  PT  MD   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XV1    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak inversion, 8 um2 against mismatch
+XV2    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XV3    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XV4    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XV5    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XV6    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XV7    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XV8    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XV9    U1  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XV10   U1  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XV11   U1  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XV12   U1  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XV13   U0  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XV14   U0  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XV15   H   PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XV16   VSS PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XS2P   FOLDP T2B U2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2N   FOLDN T2  U2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1P   FOLDP T1B U1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1N   FOLDN T1  U1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS0P   FOLDP T0B U0 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS0N   FOLDN T0  U0 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* half step
+* On FOLDN while CAL is high and on FOLDP once it falls, so the truncating search
+* ends half a step towards the rejected code.
+XSHP   FOLDP CAL  H VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSHN   FOLDN CALB H VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire estimates
-CWPT    PT VSS 4f
-CWU0    U0 VSS 1f
-CWU1    U1 VSS 1.5f
-CWU2    U2 VSS 2f
-CWU3    U3 VSS 2.5f
-CWU4    U4 VSS 3f
-CWU5    U5 VSS 3.5f
-CWU6    U6 VSS 4f
-CWH     H  VSS 1f
+CWPT   PT  VSS 6f
+CWPTC  PTC VSS 2f
+CWUD   UD  VSS 2f
+CWH    H   VSS 1f
+CWU0   U0  VSS 1f
+CWU1   U1  VSS 1f
+CWU2   U2  VSS 1f
+CWU3   U3  VSS 1.5f
+CWU4   U4  VSS 2f
+CWU5   U5  VSS 2.5f
+CWU6   U6  VSS 3f
+CWU7   U7  VSS 3.5f
+CWU8   U8  VSS 4f
 .ends dogwood_trim

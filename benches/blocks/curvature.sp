@@ -17,7 +17,9 @@ VPD    pd    0     0
 VCAL   cal   0     0
 
 * trim at mid-scale
-VT6    t6    0     {vddd}
+VT8    t8    0     {vddd}
+VT7    t7    0     0
+VT6    t6    0     0
 VT5    t5    0     0
 VT4    t4    0     0
 VT3    t3    0     0
@@ -31,8 +33,8 @@ VT0    t0    0     0
 VSTART start 0     pwl(0 {vdd} 20n {vdd} 21n 0)
 
 Xbias  ibias pd nb pb nc pc vdda 0 dogwood_bias
-Xgm    we vref cal pd nb pb nc pc outp outn foldp foldn cms cms vdda 0 dogwood_gm
-Xtrim  t6 t5 t4 t3 t2 t1 t0 cal pd nb foldp foldn vdda 0 dogwood_trim
+Xgm    we vref cal pd nb pb nc pc outp outn foldp foldn cms cms nt vdda 0 dogwood_gm
+Xtrim  t8 t7 t6 t5 t4 t3 t2 t1 t0 cal pd nb nt foldp foldn vdda 0 dogwood_trim
 Xosc   outp outn start nb pb osc vdda 0 dogwood_osc
 
 * FDC input stage and wiring, as in the macro

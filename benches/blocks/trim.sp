@@ -14,7 +14,9 @@ VPD    pd 0 0
 VCAL   cal 0 0
 
 * code lines, set bit by bit from the control section
-VT6    t6 0 {vddd}
+VT8    t8 0 {vddd}
+VT7    t7 0 0
+VT6    t6 0 0
 VT5    t5 0 0
 VT4    t4 0 0
 VT3    t3 0 0
@@ -26,9 +28,18 @@ VT0    t0 0 0
 IOFF   0 foldp 0
 
 Xbias  ibias pd nb pb nc pc vdda 0 dogwood_bias
-Xgm    we vref cal pd nb pb nc pc outp outn foldp foldn cms cms vdda 0 dogwood_gm
-Xtrim  t6 t5 t4 t3 t2 t1 t0 cal pd nb foldp foldn vdda 0 dogwood_trim
+Xgm    we vref cal pd nb pb nc pc outp outn foldp foldn cms cms nt vdda 0 dogwood_gm
+Xtrim  t8 t7 t6 t5 t4 t3 t2 t1 t0 cal pd nb nt foldp foldn vdda 0 dogwood_trim
 * DC only, so the oscillator's gates, which draw no DC current, are left off.
+
+* initial guesses
+* Every op point starts from scratch under ngbehavior=hsa. Without these guesses
+* each one needs gmin stepping, about 0.9 s, and with them a few iterations.
+.nodeset v(xgm.nr)=0.42 v(xgm.pr)={vdd-0.67} v(nt)=0.40 v(xgm.pf)={vdd-1.32} v(xgm.swg)={vdd-0.68}
+.nodeset v(xgm.tn)={vref-0.49} v(xgm.tp)={vref+0.52} v(xgm.rs)=0.05 v(xgm.pcg)=0.42
+.nodeset v(cms)=1.0 v(outp)=0.86 v(outn)=0.86 v(foldp)=1.15 v(foldn)=1.15
+.nodeset v(xgm.fbp)=0.52 v(xgm.fbn)=0.52 v(xgm.sp)=0.36 v(xgm.sn)=0.36
+.nodeset v(xtrim.pt)={vdd-1.24} v(xtrim.ptc)={vdd-1.33} v(xtrim.ud)={vdd-0.37}
 
 .control
 set num_threads=1
@@ -36,15 +47,18 @@ set num_threads=1
 * result is carried out of its analysis plot through a shell variable.
 setplot const
 let vref_set = vref
-let window   = 0.25
-let halvings = 18
+let window   = 0.2
+let halvings = 13
 let target   = 0.06
+let unit     = 13n
 
+* ------------------------------------------------------------------------
 * searches over the code
+* ------------------------------------------------------------------------
 * The first two find the last code whose trim is above +60 mV and above -60 mV.
 * The other eight run the search with CAL high at offsets spread across one step
-* and keep a bit while the outputs say that the frequency is still above the
-* centre, as the sequencer does on the bitstream density.
+* (unit, the current of one step at tt) and keep a bit while the outputs say that
+* the frequency is still above the centre, as the sequencer does on the density.
 let searches    = 10
 let search_code = vector(searches)
 let index = 0
@@ -55,16 +69,16 @@ while index < searches
     let point = vref_set + target - 2*target*index
   else
     alter vcal dc=$&vddd
-    let offset = 100n + (index - 2)*4n
+    let offset = 100n + (index - 2)*unit/8
     alter ioff dc=offset
     let point = vref_set
   end
   alter vwe dc=point
   let code   = 0
-  let weight = 64
+  let weight = 256
   while weight >= 1
     let trial = code + weight
-    let bit = 6
+    let bit = 8
     while bit >= 0
       let level = vddd*(floor(trial/2^bit) - 2*floor(trial/2^(bit + 1)))
       alter vt$&bit dc=level
@@ -87,33 +101,33 @@ while index < searches
 end
 
 * codes and offsets of the crossings
-* The fixed codes come first, then three codes from each 60 mV search, then the
-* eight searched codes at their offsets.
-let crossings       = 21
+* The full-scale codes and the three about mid-scale come first, then three codes
+* from each 60 mV search, then the eight searched codes at their offsets.
+let crossings       = 19
 let crossing_code   = 0*vector(crossings)
 let crossing_offset = 0*vector(crossings)
-let crossing_code[0] = 13
-let crossing_code[1] = 14
-let crossing_code[2] = 63
-let crossing_code[3] = 64
-let crossing_code[4] = 65
-let crossing_code[5] = 114
-let crossing_code[6] = 115
+let crossing_code[0] = 0
+let crossing_code[1] = 255
+let crossing_code[2] = 256
+let crossing_code[3] = 257
+let crossing_code[4] = 511
 let index = 0
 while index < 3
-  let crossing_code[7 + index]  = min(search_code[0] + index, 127)
-  let crossing_code[10 + index] = min(search_code[1] + index, 127)
+  let crossing_code[5 + index] = min(search_code[0] + index, 511)
+  let crossing_code[8 + index] = min(search_code[1] + index, 511)
   let index = index + 1
 end
 let index = 0
 while index < 8
-  let crossing_code[13 + index]   = search_code[2 + index]
-  let crossing_offset[13 + index] = 100n + index*4n
+  let crossing_code[11 + index]   = search_code[2 + index]
+  let crossing_offset[11 + index] = 100n + index*unit/8
   let index = index + 1
 end
 
+* ------------------------------------------------------------------------
 * crossings by bisection of op points, with CAL low
-* Under ngbehavior=hs every point of a dc sweep is solved from scratch with gmin
+* ------------------------------------------------------------------------
+* Under ngbehavior=hsa every point of a dc sweep is solved from scratch with gmin
 * stepping, so a sweep at a fine step stalls. The first two points are the
 * window's ends, and the last bracket is interpolated.
 alter vcal dc=0
@@ -122,7 +136,7 @@ let valid    = 0*vector(crossings)
 let index = 0
 while index < crossings
   let code = crossing_code[index]
-  let bit = 6
+  let bit = 8
   while bit >= 0
     let level = vddd*(floor(code/2^bit) - 2*floor(code/2^(bit + 1)))
     alter vt$&bit dc=level
@@ -177,32 +191,30 @@ end
 let crossing_mv = crossing*1e3
 let trim_mv     = (crossing - vref_set)*1e3
 
+* ------------------------------------------------------------------------
 * steps and range
-let figures      = 13
+* ------------------------------------------------------------------------
+let figures      = 11
 let figure       = 0*vector(figures)
 let figure_valid = 0*vector(figures)
-let figure[0] = crossing_mv[0] - crossing_mv[1]
+let figure[0] = crossing_mv[1] - crossing_mv[2]
 let figure[1] = crossing_mv[2] - crossing_mv[3]
-let figure[2] = crossing_mv[3] - crossing_mv[4]
-let figure[3] = crossing_mv[5] - crossing_mv[6]
-let figure[4] = trim_mv[0]
-let figure[5] = trim_mv[6]
-let figure_valid[0] = valid[0]*valid[1]
+let figure[2] = trim_mv[0]
+let figure[3] = trim_mv[4]
+let figure_valid[0] = valid[1]*valid[2]
 let figure_valid[1] = valid[2]*valid[3]
-let figure_valid[2] = valid[3]*valid[4]
-let figure_valid[3] = valid[5]*valid[6]
-let figure_valid[4] = valid[0]
-let figure_valid[5] = valid[6]
+let figure_valid[2] = valid[0]
+let figure_valid[3] = valid[4]
 
 * steps at the codes nearest +60 mV and -60 mV
 * Each search gives the last code above its target; the step is taken at that
 * code or the next, whichever trims nearer the target.
 let side = 0
 while side < 2
-  let first = 7 + 3*side
+  let first = 5 + 3*side
   let goal  = (target - 2*target*side)*1e3
   let code  = crossing_code[first]
-  if valid[first] and valid[first + 1] and valid[first + 2] and code <= 125
+  if valid[first] and valid[first + 1] and valid[first + 2] and code <= 509
     if trim_mv[first] >= goal and trim_mv[first + 1] < goal
       let nearest = first
       let code    = crossing_code[first]
@@ -210,10 +222,10 @@ while side < 2
         let nearest = first + 1
         let code    = crossing_code[first + 1]
       end
-      let figure[6 + side]       = crossing_mv[nearest] - crossing_mv[nearest + 1]
-      let figure[8 + side]       = trim_mv[nearest]
+      let figure[4 + side]       = crossing_mv[nearest] - crossing_mv[nearest + 1]
+      let figure[6 + side]       = trim_mv[nearest]
+      let figure_valid[4 + side] = 1
       let figure_valid[6 + side] = 1
-      let figure_valid[8 + side] = 1
     end
   end
   if side = 0
@@ -226,14 +238,14 @@ end
 
 * search residual at offsets spread across one step
 let residual_valid = 1
-let residual_max   = trim_mv[13]
-let residual_min   = trim_mv[13]
+let residual_max   = trim_mv[11]
+let residual_min   = trim_mv[11]
 let sample = 0
 while sample < 8
-  let code     = crossing_code[13 + sample]
-  let residual = trim_mv[13 + sample]
+  let code     = crossing_code[11 + sample]
+  let residual = trim_mv[11 + sample]
   echo "code_$&sample = $&code"
-  if valid[13 + sample]
+  if valid[11 + sample]
     echo "residual_{$&sample}_mv = $&residual"
   else
     echo "residual_{$&sample}_mv = failed"
@@ -243,17 +255,17 @@ while sample < 8
   let residual_min = min(residual_min, residual)
   let sample = sample + 1
 end
-let figure[10]       = residual_max
-let figure[11]       = residual_min
-let figure[12]       = max(residual_max, -residual_min)/figure[2]
-let figure_valid[10] = residual_valid
-let figure_valid[11] = residual_valid
-let figure_valid[12] = residual_valid*figure_valid[2]
+let figure[8]       = residual_max
+let figure[9]       = residual_min
+let figure[10]      = max(residual_max, -residual_min)/figure[1]
+let figure_valid[8]  = residual_valid
+let figure_valid[9]  = residual_valid
+let figure_valid[10] = residual_valid*figure_valid[1]
 
 * figures
 * A failed crossing prints its figures as failed rather than as a stale value.
 let index = 0
-foreach name step_13_mv step_63_mv step_64_mv step_114_mv trim_13_mv trim_115_mv step_plus60_mv step_minus60_mv trim_plus60_mv trim_minus60_mv residual_max_mv residual_min_mv residual_steps
+foreach name step_255_mv step_256_mv trim_0_mv trim_511_mv step_plus60_mv step_minus60_mv trim_plus60_mv trim_minus60_mv residual_max_mv residual_min_mv residual_steps
   if figure_valid[index]
     let value = figure[index]
     echo "$name = $&value"
