@@ -55,23 +55,25 @@ C {lab_pin.sym} 200 -360 0 1 {name=l1012 sig_type=std_logic lab=FOLDP}
 C {lab_pin.sym} 200 -340 0 1 {name=l1013 sig_type=std_logic lab=FOLDN}
 C {lab_pin.sym} 200 -320 0 1 {name=l1014 sig_type=std_logic lab=CMS}
 C {lab_pin.sym} 200 -300 0 1 {name=l1015 sig_type=std_logic lab=CMS}
+C {lab_pin.sym} 200 -280 0 1 {name=l1016 sig_type=std_logic lab=NT}
 C {dogwood_trim.sym} 100 100 0 0 {name=xtrim}
-C {lab_pin.sym} 200 -30 0 1 {name=l1016 sig_type=std_logic lab=FOLDP}
-C {lab_pin.sym} 200 -10 0 1 {name=l1017 sig_type=std_logic lab=FOLDN}
-C {lab_pin.sym} 0 -30 0 0 {name=l1018 sig_type=std_logic lab=T8}
-C {lab_pin.sym} 0 -10 0 0 {name=l1019 sig_type=std_logic lab=T7}
-C {lab_pin.sym} 0 10 0 0 {name=l1020 sig_type=std_logic lab=T6}
-C {lab_pin.sym} 0 30 0 0 {name=l1021 sig_type=std_logic lab=T5}
-C {lab_pin.sym} 0 50 0 0 {name=l1022 sig_type=std_logic lab=T4}
-C {lab_pin.sym} 0 70 0 0 {name=l1023 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 0 90 0 0 {name=l1024 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 0 110 0 0 {name=l1025 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 0 130 0 0 {name=l1026 sig_type=std_logic lab=T0}
-C {lab_pin.sym} 0 150 0 0 {name=l1027 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 0 170 0 0 {name=l1028 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 0 190 0 0 {name=l1029 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 0 210 0 0 {name=l1030 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 0 230 0 0 {name=l1031 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 -60 0 0 {name=l1017 sig_type=std_logic lab=T8}
+C {lab_pin.sym} 0 -40 0 0 {name=l1018 sig_type=std_logic lab=T7}
+C {lab_pin.sym} 0 -20 0 0 {name=l1019 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 0 0 0 0 {name=l1020 sig_type=std_logic lab=T5}
+C {lab_pin.sym} 0 20 0 0 {name=l1021 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 0 40 0 0 {name=l1022 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 0 60 0 0 {name=l1023 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 0 80 0 0 {name=l1024 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 0 100 0 0 {name=l1025 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 0 120 0 0 {name=l1026 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 0 140 0 0 {name=l1027 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 0 160 0 0 {name=l1028 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 0 180 0 0 {name=l1029 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 0 200 0 0 {name=l1030 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 -20 0 1 {name=l1031 sig_type=std_logic lab=FOLDP}
+C {lab_pin.sym} 200 0 0 1 {name=l1032 sig_type=std_logic lab=FOLDN}
+C {lab_pin.sym} 200 20 0 1 {name=l1033 sig_type=std_logic lab=NT}
 C {dogwood_osc.sym} 500 -300 0 0 {name=xosc}
 C {lab_pin.sym} 400 -360 0 0 {name=l51 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 400 -340 0 0 {name=l52 sig_type=std_logic lab=OUTN}
