@@ -67,14 +67,22 @@ The curvature and quantiser gain are given at VREF 0.6 V and 1.1 V.
 ==============================  ==============  ============  ================
 Figure                          Value           Target        Testbench
 ==============================  ==============  ============  ================
-transconductor gain             185 V/V         150 to 200    gm_block
-output pole                     348 kHz                       gm_block
-input noise at 1 Hz             15.9 uV/rtHz    1.4 uV/rtHz   gm_block
-input noise at 10 kHz           337 nV/rtHz     50 nV/rtHz    gm_block
-nMOS share of gm, VREF 1.1 V    0.66                          gm_block
-trim step at mid-scale          1.63 mV         1.5 mV        trim_block
-trim step near +60 mV           2.23 mV         2 mV          trim_block
-trim step near -60 mV           2.28 mV         2 mV          trim_block
+transconductor gain             222 V/V         205 to 235    gm_block
+gain spread over +/-50 mV out   0.05 %          5 %           gm_block
+output pole                     155 kHz                       gm_block
+input noise at 1 Hz             0.83 uV/rtHz                  gm_block
+input noise at 1 kHz            44 nV/rtHz                    gm_block
+electrode current noise, 1 kHz  5.9 pA          8.4 pA        gm_block
+capacitance on WE               1.9 pF                        gm_block
+nMOS share of gm, VREF 1.1 V    0.65                          gm_block
+offset sigma, nMOS pair alone   0.46 mV         1.5 mV        gm_block
+offset sigma, pMOS pair alone   0.58 mV         1.5 mV        gm_block
+transconductor supply current   5.87 uA         10 uA         gm_block
+trim array supply current       4.72 uA         6 uA          gm_block
+trim step at mid-scale          0.32 mV         0.4 mV        trim_block
+trim step near +60 mV           0.43 mV         0.5 mV        trim_block
+trim step near -60 mV           0.44 mV         0.5 mV        trim_block
+trim range                      +/-110 mV       +/-60 mV      trim_block
 search residual, worst          0.48 step       0.5 step      trim_block
 oscillator ceiling              4.56 MHz        3.3 to 5.5    osc_block
 oscillator slope at 1.5 MHz     -29.8 kHz/mV                  osc_block

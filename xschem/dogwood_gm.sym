@@ -6,7 +6,7 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=primitive
-format="@name @@WE @@VREF @@CAL @@PD @@NB @@PB @@NC @@PC @@OUTP @@OUTN @@FOLDP @@FOLDN @@CMS @@CMG @@VDDA @@VSS dogwood_gm"
+format="@name @@WE @@VREF @@CAL @@PD @@NB @@PB @@NC @@PC @@OUTP @@OUTN @@FOLDP @@FOLDN @@CMS @@CMG @@NT @@VDDA @@VSS dogwood_gm"
 template="name=x1"}
 V {}
 S {}
@@ -37,10 +37,10 @@ L 4 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=PC dir=in sim_pinnumber=8}
 T {PC} -75 34 0 0 0.2 0.2 {}
 L 4 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=VDDA dir=inout sim_pinnumber=15}
+B 5 -102.5 57.5 -97.5 62.5 {name=VDDA dir=inout sim_pinnumber=16}
 T {VDDA} -75 54 0 0 0.2 0.2 {}
 L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=VSS dir=inout sim_pinnumber=16}
+B 5 -102.5 77.5 -97.5 82.5 {name=VSS dir=inout sim_pinnumber=17}
 T {VSS} -75 74 0 0 0.2 0.2 {}
 L 4 80 -100 100 -100 {}
 B 5 97.5 -102.5 102.5 -97.5 {name=OUTP dir=out sim_pinnumber=9}
@@ -60,5 +60,8 @@ T {CMS} 75 -26 0 1 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=CMG dir=in sim_pinnumber=14}
 T {CMG} 75 -6 0 1 0.2 0.2 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=NT dir=out sim_pinnumber=15}
+T {NT} 75 14 0 1 0.2 0.2 {}
 T {@symname} -80 105 0 0 0.3 0.3 {}
 T {@name} -80 -140 0 0 0.2 0.2 {}

@@ -57,12 +57,12 @@ let swing     = 0.05
 * balance and offsets
 * ------------------------------------------------------------------------
 * The input offset that balances the outputs is found by bisecting op points. At
-* VREF 0.45 V the nMOS pair is off and at 1.25 V the pMOS pair is, so each pair's
+* VREF 0.3 V the nMOS pair is off and at 1.3 V the pMOS pair is, so each pair's
 * own offset, fold devices and trim included, comes from one run's mismatch draw.
 let levels  = vector(3)
 let levels[0] = vref_set
-let levels[1] = 0.45
-let levels[2] = 1.25
+let levels[1] = 0.3
+let levels[2] = 1.3
 let balance = vector(3)
 let index = 0
 while index < 3
