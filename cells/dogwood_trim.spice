@@ -36,8 +36,8 @@ XIPDN   PDB  PD  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0
 * ------------------------------------------------------------------------
 * Four copies of a tail unit (1.0 uA at tt, half the nMOS tail) feed a diode of
 * twenty units, so a unit carries 1/40 of the tail (52 nA) and the LSB 1/320 (6.5 nA).
-* A unit is two 15 um devices in series, 0.35 V of overdrive, so the 256 units on
-* each fold node add about a tenth of the pairs' noise. The line carries about
+* A unit is two 15 um devices in series at 0.35 V of overdrive, which keeps the
+* units' noise well below the pairs'. The line carries about
 * 6 pF of gates, and the full micro-amp settles it within 5 us of power-up.
 XRT1   PT  NT  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail units
 XRT2   PT  NT  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
