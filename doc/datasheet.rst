@@ -76,7 +76,7 @@ electrode current noise, 1 kHz  5.9 pA          8.4 pA        gm_block
 capacitance on WE               1.9 pF                        gm_block
 nMOS share of gm, VREF 1.1 V    0.65                          gm_block
 offset sigma, nMOS pair alone   0.46 mV         1.5 mV        gm_block
-offset sigma, pMOS pair alone   0.58 mV         1.5 mV        gm_block
+offset sigma, pMOS pair alone   0.66 mV         1.5 mV        gm_block
 transconductor supply current   5.87 uA         10 uA         gm_block
 trim array supply current       4.72 uA         6 uA          gm_block
 trim step at mid-scale          0.32 mV         0.4 mV        trim_block
