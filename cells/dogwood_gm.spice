@@ -24,10 +24,7 @@ XSRP   VREF CALB INP VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0
 * XR1 runs at the current density of the nMOS pair, so the pair's gm is a fixed
 * multiple of 1/RB. RB and the loads are the same poly, which holds the gain.
 XR1    NR   NR   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair density at 0.26 uA
-XR2A   PR   NR   RS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four copies, K = 4
-XR2B   PR   NR   RS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XR2C   PR   NR   RS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XR2D   PR   NR   RS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR2    PR   NR   RS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ four copies, K = 4
 XRB    RS   VSS  VSS       sky130_fd_pr__res_high_po  w=0.35 l=199.7 $ 200 kOhm, 0.26 uA at tt
 XRP1   PR   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PR unit, long against drain-voltage error
 XRP2   NR   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -83,38 +80,17 @@ XMP1   FBN   INP  TP  VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=4  ad=29   as=29 
 XMP2   FBP   VREF TP  VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=4  ad=29   as=29   pd=200.58 ps=200.58
 
 * nMOS tail, eight NT units
-XTN1   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTN2   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTN3   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTN4   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTN5   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTN6   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTN7   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTN8   TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTN    TN   NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
 
 * pMOS tail, eight PR units
-XTP1   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTP2   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTP3   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTP4   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTP5   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTP6   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTP7   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTP8   TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP    TP   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
 
 * current switch
 * As the pMOS tail runs out of headroom (VREF high, VDDA low) XSW takes its current
 * and 5/4 of it joins the nMOS tail, which keeps the total gm within a few percent.
 XSW    SWM  SWG  TP   VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, sharp hand-over
-XSWM1  SWM  SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT units, four in
-XSWM2  SWM  SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSWM3  SWM  SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSWM4  SWM  SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSWO1  TN   SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ five out
-XSWO2  TN   SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSWO3  TN   SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSWO4  TN   SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSWO5  TN   SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSWM   SWM  SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4 $ NT units, four in
+XSWO   TN   SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5 $ five out
 
 * ------------------------------------------------------------------------
 * folded cascode
@@ -122,14 +98,8 @@ XSWO5  TN   SWM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 
 * fold sources, four PF units a side
 * Long standard-Vt devices at 0.3 V overdrive keep their gm, and so their noise,
 * a fifth of the pairs'. The trim array adds its mid-scale current here too.
-XFP1   FOLDP PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
-XFP2   FOLDP PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
-XFP3   FOLDP PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
-XFP4   FOLDP PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
-XFN1   FOLDN PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
-XFN2   FOLDN PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
-XFN3   FOLDN PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
-XFN4   FOLDN PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XFP    FOLDP PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38 m=4 mult=4
+XFN    FOLDN PF  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.41 as=0.41 pd=3.38 ps=3.38 m=4 mult=4
 
 * cascodes
 XMCPP  OUTP  PCG FOLDP VDDA sky130_fd_pr__pfet_01v8_lvt w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 2 for output resistance
