@@ -11,8 +11,8 @@ XISP   reset run VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=
 XISN   reset run VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * steering doublet, two 0.5 uA tails
-* Each pair is offset by its 4:1 width ratio, so their sum keeps its slope within
-* 2 % over the 90 mV of control that 0.29 MHz to 2.82 MHz takes. A single pair
+* Each pair is offset by its 4:1 width ratio, so their sum holds its slope within
+* 3 % over the 90 mV of control that 0.29 MHz to 2.82 MHz takes. A single pair
 * loses 15 % at the ends.
 XTA    tail_a NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ copy of the bias cell's PB feeder, same bin
 XTB    tail_b NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -23,7 +23,7 @@ XSBL   VDDA  CTRLP tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=
 
 * offset source I0, 0.28 uA into the steer node
 * I0 moves the loop's range onto the flat middle of the doublet, and the capacitor
-* current reaches zero with CTRLP about 50 mV above CTRLN. Its line runs in weak
+* current reaches zero with CTRLP about 55 mV above CTRLN. Its line runs in weak
 * inversion because the PB line would leave XOF in triode at the fast corner,
 * where the mirror diode drops under 0.4 V.
 XOR    offset_ref NB         VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=2   ad=0.15 as=0.15 pd=1.58  ps=1.58  $ same as the tails
@@ -32,7 +32,7 @@ XOF    steer      offset_ref VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=11.4 l=7   
 
 * capacitor current mirror with a ceiling
 * Both legs start with the same PB device, so the mirror stays 1:1 while they are in
-* triode. At about 0.58 uA they saturate and hold the ceiling near 4.7 MHz, which
+* triode. At about 0.55 uA they saturate and hold the ceiling near 4.8 MHz, which
 * the doublet alone would put above 6 MHz at the fast corner.
 XLD    limit_d PB    VDDA    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2.35 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ ceiling current
 XLO    limit_o PB    VDDA    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2.35 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ matched to XLD
@@ -66,7 +66,7 @@ XDS    threshold PD        VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 
 * comparator, first stage
 * The pair's wells are tied to VDDA. The body effect lifts comp_tail by about 0.15 V, and
 * without it the pair runs out of drain voltage at the fast corner.
-XC0    comp_tail   PB          VDDA      VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, 16 ns delay at the slow corner
+XC0    comp_tail   PB          VDDA      VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, 15 ns delay at the slow corner
 XC1    comp_mirror ramp        comp_tail VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion, small gate charge
 XC2    comp_first  threshold   comp_tail VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC3    comp_mirror comp_mirror VSS       VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small and low Vt, fast node with headroom

@@ -76,30 +76,36 @@ trim step at mid-scale          1.63 mV         1.5 mV        trim_block
 trim step near +60 mV           2.23 mV         2 mV          trim_block
 trim step near -60 mV           2.28 mV         2 mV          trim_block
 search residual, worst          0.48 step       0.5 step      trim_block
-oscillator ceiling              4.56 MHz        3.3 to 5.5    osc_block
-oscillator slope at 1.5 MHz     -29.8 kHz/mV                  osc_block
-second harmonic, 0.5-2.5 MHz    0.05 %                        osc_block
-comparator delay                8.4 ns          10 ns         osc_block
-quantiser gain at WE, worst     3.98 GHz/V      4 to 8        curvature_block
-electrode 2nd harmonic, worst   0.094 uV        7.1 uV        curvature_block
-DAC source                      23.93 nA        24 nA         dac_block
-DAC sink                        11.97 nA        12 nA         dac_block
-asymmetric edge charge          0.29 aC         2 aC          dac_block
+oscillator ceiling              4.76 MHz        3.3 to 5.5    osc_block
+oscillator slope at 0.29 MHz    30.3 MHz/V      27 to 33      osc_block
+oscillator slope at 1.5 MHz     30.5 MHz/V      27 to 33      osc_block
+oscillator slope at 2.82 MHz    29.8 MHz/V      27 to 33      osc_block
+second harmonic, 0.5-2.5 MHz    0.93 %                        osc_block
+comparator delay                12.0 ns         20 ns         osc_block
+oscillator supply current       4.70 uA         5 uA          osc_block
+quantiser gain at WE, smallest  4.07 GHz/V      5.5 to 8      curvature_block
+quantiser gain at WE, largest   4.41 GHz/V      5.5 to 8      curvature_block
+electrode 2nd harmonic, worst   2.63 uV         7.1 uV        curvature_block
+DAC source                      23.91 nA        24 nA         dac_block
+DAC sink                        11.96 nA        12 nA         dac_block
+asymmetric edge charge          0.28 aC         2 aC          dac_block
 FDC density at 2.8 MHz          0.930           0.933         fdc_block
 FDC density at 4.5 MHz          1               1             fdc_block
 sequencer search, known code    77 of 77                      seq_block
 ==============================  ==============  ============  ================
 
-The product of the transconductor gain and the oscillator slope (185 V/V
-times 29.8 MHz/V, 5.5 GHz/V) overstates the quantiser gain. Measured from
-the electrode through the trim and oscillator, Kg is 4.0 GHz/V at tt, 3.1 to
-3.4 GHz/V at slow and 2.8 to 2.9 GHz/V at fast (``curvature_block`` at each
-corner), because the transconductor's gain near its balance point is about
-150 V/V. The loop time constant is then 31 us at tt and up to 44 us at fast,
-against 16 us to 31 us in the loop budget. The electrode's second harmonic for
-a sine that sweeps the oscillator from 0.5 MHz to 2.5 MHz is at most 2.6 uV
-(fast, VREF 1.1 V), against 7.1 uV, which is 6.1 pA rms of harmonic current
-through 1 nF at 194 Hz.
+The oscillator's slope stays within 27 MHz/V to 33 MHz/V over the loop's
+whole range, 0.29 MHz to 2.82 MHz, at every corner: 28.3 MHz/V to 29.2 MHz/V
+at slow and 28.7 MHz/V to 30.6 MHz/V at fast (``osc_block`` at each corner).
+Measured from the electrode through the trim and oscillator, Kg over six
+segments of that range is 4.07 GHz/V to 4.41 GHz/V at tt, 2.99 GHz/V to
+3.27 GHz/V at slow and 2.92 GHz/V to 3.14 GHz/V at fast (``curvature_block``
+at each corner), because this transconductor gives about 140 V/V near its
+balance point at tt and 100 V/V to 110 V/V at the other corners. With 205 V/V
+to 235 V/V the same oscillator puts Kg at 5.8 GHz/V to 7.2 GHz/V. The
+electrode's second harmonic for a sine that sweeps the oscillator from
+0.5 MHz to 2.5 MHz is at most 3.7 uV (slow, VREF 1.1 V), against 7.1 uV,
+which is 6.1 pA rms of harmonic current through 1 nF at 194 Hz.
 
 5. Macro figures
 ================
@@ -112,12 +118,13 @@ project's own rows, taken from the trim requirement and the loop budget.
 Row                          Value       Limit        Status
 ===========================  ==========  ===========  =======
 start-up time                1.0 us      5 us         met
-self-bias phase margin       124 deg     45 deg       met
+self-bias phase margin       77 deg      45 deg       met
 power-down VDDA current      10.5 nA     100 nA       met
 trim search residual         0.48 step   0.5 step     met
 trim step near +/-60 mV      2.56 mV     2 mV         open
-electrode 2nd harmonic       2.6 uV      7.1 uV       met
-quantiser gain               2.81 GHz/V  4 to 8       open
+electrode 2nd harmonic       3.7 uV      7.1 uV       met
+quantiser gain, smallest     2.92 GHz/V  5.5 to 8     open
+quantiser gain, largest      3.14 GHz/V  5.5 to 8     open
 ===========================  ==========  ===========  =======
 
 The conversion rows run through ``make`` (the convert testbench from

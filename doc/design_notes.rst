@@ -149,10 +149,64 @@ Cause: near its balance point, with the trim at mid-scale, the transconductor
 gives about 150 V/V, not the 185 V/V of its own testbench, and its gain falls
 further at the corners.
 
-Fix: none yet. The row ``quantiser_gain`` is pending. The loop time constant
-is 31 us at tt and up to 44 us at fast, so the convert testbench waits 100 us
-after READY and after the sensor step. The transconductor's load must be
-raised, or the oscillator's steering made steeper, before the corners run.
+Fix: the oscillator's slope now holds over the whole range (5.1), and the
+rows ``quantiser_gain_min`` and ``quantiser_gain_max`` hold Kg within
+5.5 GHz/V to 8 GHz/V over six segments from 0.29 MHz to 2.82 MHz. With this
+transconductor ``curvature_block`` gives the figures below, so both rows stay
+pending until the transconductor gives 205 V/V to 235 V/V, which with the
+oscillator's 28.3 MHz/V to 30.6 MHz/V (``osc_block``) puts Kg at 5.8 GHz/V to
+7.2 GHz/V.
+
+The table below gives ``curvature_block`` at each corner (``signoff sim
+signoff/dogwood.toml curvature_block --corner C --at vref=0.6,1.1``).
+
+======  ======  ===========  ===========  ===============
+Corner  VREF    Kg smallest  Kg largest   WE 2nd harmonic
+======  ======  ===========  ===========  ===============
+tt      0.6 V   4.14 GHz/V   4.41 GHz/V   2.63 uV
+tt      1.1 V   4.07 GHz/V   4.32 GHz/V   2.58 uV
+slow    0.6 V   3.04 GHz/V   3.27 GHz/V   3.48 uV
+slow    1.1 V   2.99 GHz/V   3.23 GHz/V   3.66 uV
+fast    0.6 V   2.92 GHz/V   3.07 GHz/V   2.96 uV
+fast    1.1 V   2.95 GHz/V   3.14 GHz/V   2.21 uV
+======  ======  ===========  ===========  ===============
+
+The ratio of these Kg to the oscillator's slope puts the transconductor's
+gain near balance at about 140 V/V at tt, 110 V/V at slow and 100 V/V at fast.
+
+1.11 DAC strings
+----------------
+
+Symptom: the DAC held 144 unit devices in series strings, a third of the
+device-evaluation time of a whole-macro run, for currents that only hold a
+DC level.
+
+Cause: every copy was built of segments that match a bias unit, including the
+pMOS diode and source, which only need to match each other, and the 12 nA sink
+was a string of 71 segments on NB.
+
+Fix: the three pMOS copies (diode, source and a new copy for the sink) are
+four 20 um segments each, all in one model bin. The third copy feeds an
+8-segment nMOS diode string (NL), and the sink is a 16-segment string on NL,
+so 72 string devices are left. Two leaner versions failed at the corners
+(scratch runs of the ``dac_block`` deck): a 6-segment NB string into a
+single pMOS diode with a 7-segment source gave 19.4 nA at slow and 24.5 nA
+at fast, because the diode at 143 nA sat near triode; an NL of one segment
+with a sink of two gave a ratio error of -1.8 % at tt, +1.5 % at slow and
+-4.1 % at fast, because the two top drains sit at different voltages in weak
+inversion. ``dac_block`` gives the figures below (``signoff sim
+signoff/dogwood.toml dac_block --corner C --at vref=0.6,1.1``).
+
+======  ======  ==========  ==========  ===========  ====================
+Corner  VREF    Source      Sink        Ratio error  Asymmetric edge charge
+======  ======  ==========  ==========  ===========  ====================
+tt      0.6 V   23.93 nA    11.96 nA    +0.08 %      0.22 aC
+tt      1.1 V   23.91 nA    11.96 nA    -0.03 %      0.28 aC
+slow    0.6 V   23.92 nA    11.90 nA    +0.55 %      0.03 aC
+slow    1.1 V   23.91 nA    11.90 nA    +0.50 %      0.25 aC
+fast    0.6 V   23.89 nA    11.97 nA    -0.18 %      0.44 aC
+fast    1.1 V   23.85 nA    11.97 nA    -0.35 %      0.39 aC
+======  ======  ==========  ==========  ===========  ====================
 
 2. Mixed-signal simulation
 ==========================
@@ -368,6 +422,69 @@ scratch deck on an approach from below, one from above, a signal that stays
 inside the band and a ramp that never settles, and has not yet run inside a
 convert run.
 
+3.6 CPU cost of a clock with the event FDC
+------------------------------------------
+
+Symptom: with the event FDC, the lean oscillator and DAC, and the settings
+that the first build could not use, a clock still costs 1.3 s to 2.0 s of CPU,
+against 0.5 s.
+
+The table below gives scratch runs of the convert testbench cut to 300 clocks
+(calibration, READY at 29.6 us, and 127 clocks of conversion) at tt, 0 nA and
+VREF 0.85 V, each with the integrity counts of the run: comparator firings
+against OSC toggles, and OSC edges against the FDC's toggles. CPU, accepted
+and rejected time points and Newton iterations are per clock. Every run keeps
+``trtol=1`` from the configuration. The last column gives the largest
+difference of the running count of ones after READY from the first run, the
+tightest one.
+
+==========  ===========  =====  ======  ========  ========  ======  ================
+FDC         Options      TMAX   CPU     Accepted  Rejected  Newton  Count difference
+==========  ===========  =====  ======  ========  ========  ======  ================
+transistor  reltol 1e-4  2 ns   6.35 s  396       135       2,072   reference
+transistor  KLU, bypass  20 ns  2.73 s  179       69        1,742   FDC miscounts
+event       default      2 ns   1.72 s  195       46        1,140   1
+event       default      20 ns  1.99 s  142       50        1,248   1
+event       KLU          20 ns  1.62 s  141       50        1,231   1
+event       KLU          50 ns  1.63 s  140       50        1,249   1
+event       KLU, bypass  20 ns  1.43 s  142       50        1,261   2
+event       KLU, bypass  50 ns  1.27 s  141       50        1,270   2
+==========  ===========  =====  ======  ========  ========  ======  ================
+
+The transistor FDC at the default tolerance toggled 333 and 317 times for
+198 rising and 197 falling OSC edges, as in 3.2, so only the event view may
+run at the default tolerance. Every other run counted one toggle for every
+firing and every OSC edge. Without bypass the event runs agree with the tight
+run to within one count, the one-clock shift of an edge near a sampling edge
+that the FDC equivalence row allows, and the double-layer node at the end
+agrees to 0.1 uV. Device bypass moves the oscillator by about 0.2 % (a scratch
+run of the oscillator alone), which shifts later edges by a clock.
+
+Cause: most time points come from edges, not from the largest step. In the
+run with KLU and bypass at 20 ns, 48 accepted points a clock fall within 30 ns
+after the rising CLK edge, 42 after the falling one and 46 around each firing
+of the oscillator, and only 3 elsewhere, so a larger TMAX saves little. The
+falling CLK edge costs as much as the rising one although the event FDC
+ignores it: the breakpoints of the bench's clock source and the kit clock
+buffer on CLK set the steps. By block, the DAC takes 0.45 s a clock: with its
+88 devices replaced by two behavioural sources (attribution only) the run took
+0.98 s a clock. Its 72 string devices carry 12 nA to 24 nA, so their current
+changes exceed the absolute tolerance and bypass rarely skips them. The
+remaining devices (bias 18, transconductor 25, trim 46, oscillator 58, driver
+33, the FDC's kit cells 16 and the sequencer's 10 kit buffers 60) share about
+0.6 s of device time and 0.2 s of matrix work. The same run with the first
+build's oscillator and DAC (388 devices against 268) took 1.59 s a clock, and
+its comparator count read 181 firings for 307 toggles, because its firings
+fit inside one time step (5.4).
+
+Fix: none within 0.5 s. The whole-macro decks should run the event FDC with
+``.option klu`` at the default tolerance and a largest step of 20 ns, which
+agreed with the tight run and costs 1.62 s a clock on the slice. Bypass and a
+50 ns step save another 22 % but move the bit sequence, so they wait for the
+comparison of one whole convert run against the tight settings. Further
+savings need fewer CLK breakpoints and buffer edges in the benches, or a
+DAC reference with fewer devices at the same tracking (1.11).
+
 4. CI time
 ==========
 
@@ -386,3 +503,127 @@ misses the pending rows on the steps near +/-60 mV, so the loop counted a
 missed row as a crash. ``make test`` now fails a block testbench when it
 prints no figures, prints an error or exits non-zero without a missed row, and
 leaves missed rows to ``signoff run`` and the pending list.
+
+5. Oscillator
+=============
+
+The oscillator steers two 0.5 uA tails through an nMOS doublet (two pairs
+offset by a 4:1 width ratio) into a mirror that charges one of two 149 fF
+capacitors. An offset source I0 takes 0.28 uA from the mirror's input, so the
+loop's range lies on the flat middle of the doublet, and PB-gated devices at
+the top of both mirror legs set the ceiling. The capacitor is compared with a
+fifth of VDDA held on a capacitive divider, and a toggle flip-flop swaps the
+capacitors at each firing. Scratch sweeps below are plain ngspice runs of the
+bias cell and the oscillator with the control driven through 5 MOhm on each
+side, at the default tolerance with a 5 ns largest step.
+
+5.1 Slope sags at the ends of the range
+---------------------------------------
+
+Symptom: the first build's slope was 30.1 MHz/V near 1.5 MHz but 23.8 MHz/V
+at 2.8 MHz and 26.6 MHz/V at 0.24 MHz at tt, and 22.9 MHz/V and 23.8 MHz/V at
+slow (scratch sweeps), against 27 MHz/V to 33 MHz/V over 0.29 MHz to
+2.82 MHz.
+
+Cause: the range takes about 90 mV of control, over which a single
+weak-inversion pair loses 15 % of its slope, and the comparator delay takes
+another 5 % at the top. The pMOS LVT pair reaches only 18 /V to 20 /V of gm/I,
+so with the ceiling held under 5.5 MHz no slope was left to spend on
+linearising it.
+
+Fix: an nMOS LVT doublet (gm/I about 26 /V), which the offset source places
+on the range, and a ceiling set by the clamp devices instead of by the pair.
+The table below gives ``osc_block`` (``signoff sim signoff/dogwood.toml
+osc_block --corner C``).
+
+======  ========  ==========  ==========  ==========  ========  ==========
+Corner  Ceiling   0.29 MHz    1.5 MHz     2.82 MHz    Delay     Current
+======  ========  ==========  ==========  ==========  ========  ==========
+tt      4.76 MHz  30.3 MHz/V  30.5 MHz/V  29.8 MHz/V  12.0 ns   4.70 uA
+slow    4.31 MHz  29.2 MHz/V  28.3 MHz/V  28.3 MHz/V  15.0 ns   4.48 uA
+fast    5.20 MHz  29.2 MHz/V  30.6 MHz/V  28.7 MHz/V  10.8 ns   5.04 uA
+======  ========  ==========  ==========  ==========  ========  ==========
+
+The slope is 6 % lower at slow than at fast because the tails, copies of the
+bias cell's PB feeder (W 0.5 um), sit at 0.25 V against the 0.7 V of the NB
+diode and carry 7 % less current at slow. Tails of the diode's own size
+(W 1 um) hold within 0.4 % but double the current.
+
+5.2 Offset source in triode at the fast corner
+----------------------------------------------
+
+Symptom: with I0 mirrored from PB, the slope at 0.29 MHz was 20.7 MHz/V at
+fast, 26.1 MHz/V at 0.5 MHz (scratch sweep).
+
+Cause: the PB devices run at about 0.3 V of overdrive, and at low current the
+mirror diode above the steer node drops under 0.4 V at fast, so XOF left
+saturation and I0 fell with the capacitor current.
+
+Fix: I0 has its own line in weak inversion (XOR, XOD) and a long source (XOF,
+L 7 um). The slope at 0.29 MHz is 29.2 MHz/V at fast.
+
+5.3 Toggle settled in its other state within one time step
+----------------------------------------------------------
+
+Symptom: in the first versions of the new toggle, at fast with the control at
+-15 mV and at -22 mV, the oscillator stopped after two to four firings with
+its ramp at VDDA (scratch runs). The master latch went from 1.98 V to 0 V
+within one accepted step of 1.5 ns that held the whole clock edge.
+
+Cause: both latches of those versions were static, and at first the slave was
+written from the master's own storage node. When one step spans the clock
+edge, Newton solves for both latches at once and can settle them in the other
+stable state.
+
+Fix: the slave is written through a buffer (master_out), the master is
+dynamic, so it has one solution at the end of any step, and the slave's keeper
+is weak (L 4 um). Scratch integrity runs of 15 us each at -60, -20 and +20 mV
+(and +38 mV or +45 mV), at slow and at fast, with 20 ns and with 50 ns of
+largest step, counted one OSC edge for every rise of clock. The version with
+a static master, run the same way at 5 ns, missed two edges in six.
+
+5.4 Whole firings inside one time step
+--------------------------------------
+
+Symptom: with a 50 ns largest step at fast, clock rose 47 times against 93 OSC
+edges (scratch integrity run), and at 40 ns the frequency read 2.5 % high at
+2.7 MHz (scratch run at tt).
+
+Cause: a firing takes about 10 ns, and the charge that swings on its small
+nodes is below what trapezoidal truncation checks (about twelve times
+chgtol), so a step could hold a whole firing and place the swap at its end.
+
+Fix: a 102 fF MIM capacitor holds the slave node. Its 200 fC swing makes the
+truncation check reject any step that spans a toggle. Clock then matched every
+OSC edge at 50 ns at slow and fast, and the frequency at tt agreed within
+0.15 % for largest steps of 1 ns to 40 ns (scratch runs at -52, -10 and
++30 mV).
+
+5.5 Self-bias loop margin lost to the doublet's gate area
+---------------------------------------------------------
+
+Symptom: with L 1.5 um pairs (22.5 um2 of gate on each control node) the
+stability testbench gave 42 degrees at tt; with L 1 um (15 um2), 54 degrees
+at slow (scratch runs of ``benches/stability.sp``).
+
+Cause: in common mode the pairs act as source followers into their tail
+capacitance, and their gate capacitance loads the transconductor's self-bias
+loop.
+
+Fix: W 12 um and 3 um at L 0.5 um, 7.5 um2 on each control node. The margin
+is 136 degrees at tt, 77 degrees at slow and 132 degrees at fast, and the
+doublet keeps its flatness through the longer offset source (5.2).
+
+5.6 Slope read from short runs biased by settling
+-------------------------------------------------
+
+Symptom: a 3 us transient read 3.07 MHz at -46 mV (fast) where a 21 us run
+read 3.32 MHz, and slopes from short runs moved by several percent (scratch
+runs).
+
+Cause: released together from power-down, the tails pull the control gates
+down, which then settle through 5 MOhm and about 60 fF for several us.
+
+Fix: ``osc_block`` starts the bias and the control at their operating point
+and holds only the oscillator in power-down for 50 ns, as
+``curvature_block`` does.

@@ -36,7 +36,7 @@ are in `signoff/dogwood.limits.toml`; what is not met yet is listed in
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | start-up time of the transconductor, worst corner | 1.0 us | 5 us | `signoff run signoff/dogwood.toml` |
-| phase margin of the self-bias loop, worst corner | 124 deg | 45 deg min | `signoff run signoff/dogwood.toml` |
+| phase margin of the self-bias loop, worst corner (slow) | 77 deg | 45 deg min | `signoff sim signoff/dogwood.toml stability --corner slow` |
 | power-down VDDA current, fast corner, 70 C | 10.5 nA | 100 nA | `signoff run signoff/dogwood.toml` |
 | converted current minus input, -10 nA | 0.275 nA | 0.5 nA | `signoff sim benches/long.toml convert --corner tt` (design notes 3.1) |
 | converted current minus input, 0 nA | 0.023 nA | 0.5 nA | `signoff sim benches/long.toml convert --corner tt` (design notes 3.1) |
@@ -48,9 +48,10 @@ are in `signoff/dogwood.limits.toml`; what is not met yet is listed in
 | trim step at mid-scale | 1.63 mV | 1.5 mV | `signoff sim signoff/dogwood.toml trim_block --corner tt` |
 | trim step at the codes nearest +60 mV and -60 mV, worst corner | 2.56 mV | 2 mV | `signoff run signoff/dogwood.toml` |
 | search residual, eight offsets across one step, worst corner | 0.48 step | 0.5 step | `signoff run signoff/dogwood.toml` |
-| electrode second harmonic, 0.5 to 2.5 MHz sweep, worst corner and VREF end | 2.6 uV | 7.1 uV | `signoff run signoff/dogwood.toml` |
-| quantiser gain at the electrode, tt, VREF 0.6 V and 1.1 V | 3.98 to 4.06 GHz/V | 4 to 8 GHz/V | `signoff run signoff/dogwood.toml` |
-| quantiser gain at the electrode, worst corner | 2.81 GHz/V | 4 to 8 GHz/V | `signoff run signoff/dogwood.toml` |
+| electrode second harmonic, 0.5 to 2.5 MHz sweep, worst corner and VREF end | 3.7 uV | 7.1 uV | `signoff sim signoff/dogwood.toml curvature_block --corner slow --at vref=0.6,1.1` |
+| oscillator slope, 0.29 to 2.82 MHz, every corner | 28.3 to 30.6 MHz/V | 27 to 33 MHz/V | `signoff sim signoff/dogwood.toml osc_block --corner C` |
+| quantiser gain at the electrode over 0.29 to 2.82 MHz, tt, VREF 0.6 V and 1.1 V | 4.07 to 4.41 GHz/V | 5.5 to 8 GHz/V | `signoff sim signoff/dogwood.toml curvature_block --corner tt --at vref=0.6,1.1` |
+| quantiser gain at the electrode over 0.29 to 2.82 MHz, worst corner (fast) | 2.92 GHz/V | 5.5 to 8 GHz/V | `signoff sim signoff/dogwood.toml curvature_block --corner fast --at vref=0.6,1.1` |
 
 No row of the conversion is signed off yet. The whole-macro testbenches cost
 3.2 s to 4.5 s of CPU a clock with the tolerance that the FDC needs, so a
