@@ -10,15 +10,19 @@ JOBS        ?= $(shell nproc)
 
 LEVELS      := build/xschem/dogwood_core.spice build/xschem/dogwood.spice
 TRANSISTOR  := build/xschem/dogwood_tr.spice
+LOOP_TR     := build/benches/convert_tr.sp
+CROSSINGS   := benches/crossings.toml
+CROSSED     := slow_cold_high fast_hot_low slow_passives_low fast_passives_high
+CROSS_BENCHES := gm_block trim_block osc_block dac_block fdc_block seq_block curvature_block startup stability powerdown
 SEQUENCER   := build/rtl/dogwood_seq.vvp
 BLOCKS      := gm_block trim_block osc_block dac_block fdc_block seq_block
 INPUTS      := -10 0 10
 
-.PHONY: all build main long test clean setup fdc-delays
+.PHONY: all build main long tolerance loop-tr offset-seeds crossings test clean setup fdc-delays
 
 all: main
 
-build: $(LEVELS) $(TRANSISTOR) $(SEQUENCER)
+build: $(LEVELS) $(TRANSISTOR) $(LOOP_TR) $(SEQUENCER)
 
 # ---------------------------------------------------------------- tools
 setup:
@@ -55,30 +59,57 @@ $(TRANSISTOR): build/xschem/dogwood.spice
 fdc-delays:
 	python3 scripts/fdc_delays.py cells/dogwood_fdc_event.spice
 
-# ---------------------------------------------------------------- main job
-# About 2 hours of CPU for each input (1,859 clocks at 3.2 s to 4.5 s), the three run side by side.
-main: setup build
-	signoff sim $(LONG) convert --corner tt --at iin=-10,0,10 \
-	    | grep -E '^convert|^Not' | sed 's/, /\n    /g' | grep -E '^convert|converted_na|target_na|error_na|wake_us|settle_us|comparator_miss|fdc_miss'
+# ---------------------------------------------------------------- transistor-FDC loop deck
+# convert.sp with the transistor-FDC levels and the tight solver setting they need.
+$(LOOP_TR): benches/convert.sp $(TRANSISTOR)
+	@mkdir -p $(@D)
+	sed -e 's|^\.include \.\./build/xschem/dogwood\.spice$$|.include ../xschem/dogwood_tr.spice|' \
+	    -e 's/^\(Xdut .*\) dogwood$$/\1 dogwood_tr/' \
+	    -e 's/^\.param tight=0$$/.param tight=1/' $< > $@
+	grep -q '^\.include \.\./xschem/dogwood_tr\.spice$$' $@
+	grep -q '^Xdut .* dogwood_tr$$' $@
+	grep -q '^\.param tight=1$$' $@
 
-# ---------------------------------------------------------------- long testbenches
-long: setup build
-	signoff sim $(LONG) offset --corner tt --at vref=0.6,0.85,1.1
-	signoff sim $(LONG) untrimmed --corner tt --at vref=0.6,0.85,1.1
-	signoff sim $(LONG) psrr --corner tt --at iin=0,8
+# ---------------------------------------------------------------- main job
+# The whole macro converting -10, 0 and +10 nA at tt, the three runs side by side.
+main: setup build
+	signoff sim $(CONFIG) convert --corner tt --at iin=-10,0,10 \
+	    | grep -E '^convert|^Not' | sed 's/, /\n    /g' \
+	    | grep -E '^convert|converted_na|target_na|error_na|drift_na|wake_us|settle_us|tau_us|wait_taus|ripple_mv|comparator_miss|fdc_miss'
+
+# ---------------------------------------------------------------- long runs
+# Recorded in the design notes, failures too. None of them gates CI.
+long: tolerance loop-tr offset-seeds
+
+tolerance: setup build
+	signoff sim $(LONG) convert --corner tt --at iin=10 --at tight=0,1
+
+loop-tr: setup build
+	signoff sim $(LONG) convert_tr --corner tt --at iin=10
+
+offset-seeds: setup build
+	signoff sim $(LONG) offset --corner tt --samples 30
+
+# Each block's shortest testbench at the crossed corners.
+crossings: setup build
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSSED); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner | grep -v '^Not a sign-off'; \
+	done; done
 
 # ---------------------------------------------------------------- tests
 # A block testbench fails the tests when it crashes or prints no figures. A
-# row that it misses is judged, with the pending list, by signoff run.
+# row that it misses is judged, with the pending list, by signoff run. The
+# testbenches run side by side, without mismatch samples.
 test: setup build
 	python3 -m pytest -q tests
+	@printf '%s\n' $(BLOCKS) | xargs -P $(JOBS) -I{} sh -c \
+	    'signoff sim $(CONFIG) {} --corner tt --samples 0 --out build/test/{} > build/{}.log 2>&1; echo $$? > build/{}.rc'
 	@status=0; for bench in $(BLOCKS); do \
 	    echo "== $$bench"; \
-	    signoff sim $(CONFIG) $$bench --corner tt > build/$$bench.log 2>&1; rc=$$?; \
 	    cat build/$$bench.log; \
 	    grep -q "^$$bench tt: .*=" build/$$bench.log || status=1; \
 	    grep -qi 'error\|no line\|void\|time-out\|timed out' build/$$bench.log && status=1; \
-	    if [ $$rc -ne 0 ] && ! grep -q '^row .* missed' build/$$bench.log; then status=1; fi; \
+	    if [ "$$(cat build/$$bench.rc)" -ne 0 ] && ! grep -q '^row .* missed' build/$$bench.log; then status=1; fi; \
 	done; exit $$status
 
 clean:

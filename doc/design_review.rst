@@ -200,5 +200,5 @@ The table lists every finding, serious ones first.
      - The trim step grows towards the ends of the range, 2.2 to 2.6 mV near
        +/-60 mV in the first build.
      - 0.4 mV step at tt, at most 0.5 mV over +/-60 mV, 9 bits.
-     - ``trim_block`` at every corner (rows ``trim_step_budget_plus60`` and
-       ``trim_step_budget_minus60``) and at the crossings.
+     - ``trim_block`` at every corner (rows ``trim_step_plus60_budget`` and
+       ``trim_step_minus60_budget``) and at the crossings.
