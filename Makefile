@@ -18,7 +18,7 @@ SEQUENCER   := build/rtl/dogwood_seq.vvp
 BLOCKS      := gm_block trim_block osc_block dac_block fdc_block seq_block
 INPUTS      := -10 0 10
 
-.PHONY: all build main long tolerance loop-tr offset-seeds crossings test clean setup fdc-delays
+.PHONY: all build main long tolerance loop-tr offset-seeds psrr power crossings test clean setup fdc-delays
 
 all: main
 
@@ -79,7 +79,7 @@ main: setup build
 
 # ---------------------------------------------------------------- long runs
 # Recorded in the design notes, failures too. None of them gates CI.
-long: tolerance loop-tr offset-seeds
+long: tolerance loop-tr offset-seeds psrr power
 
 tolerance: setup build
 	signoff sim $(LONG) convert --corner tt --at iin=10 --at tight=0,1
@@ -89,6 +89,14 @@ loop-tr: setup build
 
 offset-seeds: setup build
 	signoff sim $(LONG) offset --corner tt --samples 30
+
+power: setup build
+	signoff sim $(LONG) power --corner tt
+
+psrr: setup build
+	signoff sim $(LONG) psrr --corner tt --at iin=0,8
+	signoff sim $(LONG) psrr --corner slow --at iin=0,8
+	signoff sim $(LONG) psrr --corner fast --at iin=0,8
 
 # Each block's shortest testbench at the crossed corners.
 crossings: setup build
