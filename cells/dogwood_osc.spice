@@ -10,58 +10,71 @@ XIRN   run   PD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 XISP   reset run VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XISN   reset run VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* steering doublet, two 0.5 uA tails
+* steering doublet, two 0.45 uA tails
 * Each pair is offset by its 4:1 width ratio, so their sum holds its slope within
 * 3 % over the 90 mV of control that 0.29 MHz to 2.82 MHz takes. A single pair
 * loses 15 % at the ends.
-XTA    tail_a NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ copy of the bias cell's PB feeder, same bin
-XTB    tail_b NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+*
+* Each tail is two devices of the NB diode's own size in series. A single W 0.5 um copy
+* tracks the diode poorly: with 0.25 V on its drain it carries 7 % less than at tt at
+* the slow corner and 4 % more at the fast one, and the loop's slope follows it.
+XTA1   tail_a  NB stack_a VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.45 uA within 0.5 % at every corner
+XTA2   stack_a NB VSS     VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTB1   tail_b  NB stack_b VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTB2   stack_b NB VSS     VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSAL   steer CTRLN tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ weak inversion, 7.5 um2 on each control node
 XSAS   VDDA  CTRLP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=3  l=0.5 ad=0.87 as=0.87 pd=6.58  ps=6.58  $ 4:1 sets the pair offset
 XSBS   steer CTRLN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=3  l=0.5 ad=0.87 as=0.87 pd=6.58  ps=6.58
 XSBL   VDDA  CTRLP tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* offset source I0, 0.28 uA into the steer node
-* I0 moves the loop's range onto the flat middle of the doublet, and the capacitor
-* current reaches zero with CTRLP about 55 mV above CTRLN. Its line runs in weak
+* offset source I0, 0.24 uA into the steer node
+* I0 moves the loop's range onto the flat middle of the doublet. Its line runs in weak
 * inversion because the PB line would leave XOF in triode at the fast corner,
 * where the mirror diode drops under 0.4 V.
-XOR    offset_ref NB         VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=2   ad=0.15 as=0.15 pd=1.58  ps=1.58  $ same as the tails
+XOR1   offset_ref NB         offset_s VSS sky130_fd_pr__nfet_01v8 w=1    l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ same stack as the tails
+XOR2   offset_s   NB         VSS  VSS     sky130_fd_pr__nfet_01v8 w=1    l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58
 XOD    offset_ref offset_ref VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6    l=2.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, low overdrive
 XOF    steer      offset_ref VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=11.4 l=7   ad=3.31 as=3.31 pd=23.38 ps=23.38 $ long, flat while the steer node moves
 
 * capacitor current mirror with a ceiling
 * Both legs start with the same PB device, so the mirror stays 1:1 while they are in
-* triode. At about 0.55 uA they saturate and hold the ceiling near 4.8 MHz, which
+* triode. At about 0.48 uA they saturate and hold the ceiling near 4.7 MHz, which
 * the doublet alone would put above 6 MHz at the fast corner.
-XLD    limit_d PB    VDDA    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2.35 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ ceiling current
-XLO    limit_o PB    VDDA    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2.35 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ matched to XLD
+XLD    limit_d PB    VDDA    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2.7  ad=0.17 as=0.17 pd=1.78 ps=1.78 $ ceiling current
+XLO    limit_o PB    VDDA    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2.7  ad=0.17 as=0.17 pd=1.78 ps=1.78 $ matched to XLD
 XMD    steer   steer limit_d VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4   ad=0.15 as=0.15 pd=1.58 ps=1.58 $ narrow, keeps XOF out of triode
 XMO    ramp    steer limit_o VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4   ad=0.15 as=0.15 pd=1.58 ps=1.58 $ matched to XMD
 
 * timing capacitors
-XCA    cap_a VSS sky130_fd_pr__cap_mim_m3_1 w=8.49 l=8.49 $ 149 fF, 30 MHz/V with the doublet
-XCB    cap_b VSS sky130_fd_pr__cap_mim_m3_1 w=8.49 l=8.49 $ matched to XCA
+XCA    cap_a VSS sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85 $ 128 fF, 31 MHz/V with the doublet
+XCB    cap_b VSS sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85 $ matched to XCA
 
 * capacitor switches
 * The switches follow the slave latch and its complement directly. Their brief
 * overlap only dumps the capacitor that is about to be reset.
 XWA    ramp  data    cap_a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, carries only the ramp current
 XWB    ramp  slave_b cap_b VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XZA    cap_a slave_b VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, resets 149 fF in under 1 ns
+XZA    cap_a slave_b VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, resets 128 fF in under 1 ns
 XZB    cap_b data    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XZR    ramp  reset   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ramp held at VSS in power-down
 
 * threshold VDDA/5
-* The divider is charged once, when PD falls: XDS opens first, then run rises and
-* lifts the tap to a fifth of VDDA, which then follows VDDA through the capacitors.
-* It holds no DC path, and XDS leaks about 1.5 pA at the fast corner (1 mV in 250 us).
-XD1    run       threshold sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ one 76 fF unit up
-XD2    threshold VSS       sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ four units down, ratio 1/5
-XD3    threshold VSS       sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XD4    threshold VSS       sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XD5    threshold VSS       sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XDS    threshold PD        VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, low leakage
+* The string runs from run, so it is off in power-down and its tap follows VDDA at DC.
+* The MIM divider has the same ratio and the same time constant in each arm, so the tap
+* stays at a fifth of VDDA through a supply step and holds still at each firing. The
+* string carries 1 uA because the poly's own capacitance to the substrate spoils the
+* divider's ratio at release. A 100 nA string held the tap 28 % low from 2 us to 6 us
+* after release, longer than a frequency point of the block testbenches.
+XR1    run        string_a  VSS sky130_fd_pr__res_high_po w=0.35 l=359.7  $ 360 kOhm, 1 uA in the string at tt
+XR2    string_a   string_b  VSS sky130_fd_pr__res_high_po w=0.35 l=359.7  $ five equal units, ratio 1/5
+XR3    string_b   string_c  VSS sky130_fd_pr__res_high_po w=0.35 l=359.7
+XR4    string_c   threshold VSS sky130_fd_pr__res_high_po w=0.35 l=359.7
+XR5    threshold  VSS       VSS sky130_fd_pr__res_high_po w=0.35 l=359.7
+XD1    run        threshold sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ one 76 fF unit up
+XD2    threshold  VSS       sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ four units down
+XD3    threshold  VSS       sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XD4    threshold  VSS       sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XD5    threshold  VSS       sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * comparator, first stage
 * The pair's wells are tied to VDDA. The body effect lifts comp_tail by about 0.15 V, and
@@ -143,4 +156,10 @@ CW15   slave       VSS 1f
 CW16   slave_b     VSS 2f
 CW17   slave_fb    VSS 1f
 CW18   data        VSS 2f
+CW19   string_a    VSS 1f
+CW20   string_b    VSS 1f
+CW21   string_c    VSS 1f
+CW22   stack_a     VSS 0.5f
+CW23   stack_b     VSS 0.5f
+CW24   offset_s    VSS 0.5f
 .ends dogwood_osc

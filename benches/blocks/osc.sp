@@ -217,6 +217,9 @@ while (job < points) & (ok = 1)
   if fv[job] < 0
     let stopped = 1
   end
+  let control_mv = 1000*vnow
+  let osc_mhz = fv[job]
+  echo "point $&job: control $&control_mv mV, osc $&osc_mhz MHz"
   let job = job + 1
 end
 
