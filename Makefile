@@ -115,7 +115,7 @@ test: setup build
 	@status=0; for bench in $(BLOCKS); do \
 	    echo "== $$bench"; \
 	    cat build/$$bench.log; \
-	    grep -q "^$$bench tt: .*=" build/$$bench.log || status=1; \
+	    grep -q "^$$bench tt[ :].*=" build/$$bench.log || status=1; \
 	    grep -qi 'error\|no line\|void\|time-out\|timed out' build/$$bench.log && status=1; \
 	    if [ "$$(cat build/$$bench.rc)" -ne 0 ] && ! grep -q '^row .* missed' build/$$bench.log; then status=1; fi; \
 	done; exit $$status

@@ -140,8 +140,10 @@ The table lists every finding, serious ones first.
        bypass, the default tolerance with a largest step of 20 ns, a lean
        netlist, a 9-bit trim that leaves no slew after READY, and the offset
        references measured after one calibration.
-     - The CPU a clock and its attribution in the design notes (section 3);
-       ``.ci/run`` prints its wall and CPU time.
+     - The CPU a clock, its attribution and the attempts in the design notes
+       (3.6 to 3.8); ``.ci/run`` prints its wall and CPU time. The target of
+       0.5 s a clock is not reached, so ``psrr`` and ``power`` run through
+       make.
    * - R2
      - serious
      - The transconductor's input noise gives about 118 pA of electrode current
@@ -169,10 +171,11 @@ The table lists every finding, serious ones first.
      - Integrity counts in every whole-macro run; a tolerance comparison; an
        equivalence testbench of the two FDC views; power from a testbench
        with the FDC as transistors.
-     - Project rows on the counts of every whole-macro testbench;
-       ``fdc_equiv`` and the row ``fdc_equivalence``; ``make tolerance``
-       (design notes, section 3); the locked row ``power`` on
-       ``power.power_uw``.
+     - Project rows ``integrity_*`` on the counts of the convert, offset
+       and untrimmed runs in CI; ``fdc_equiv`` and the row
+       ``fdc_equivalence``; ``make tolerance`` (design notes, section 3);
+       ``make power`` for the locked row ``power``, which is pending for
+       its cost in CI (design notes 3.8).
    * - R5
      - serious
      - A flicker spectrum falling as f^-0.84 makes 1.4 uV/rtHz at 1 Hz worth
