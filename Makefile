@@ -15,7 +15,7 @@ CROSSINGS   := benches/crossings.toml
 CROSSED     := slow_cold_high fast_hot_low slow_passives_low fast_passives_high
 CROSS_BENCHES := gm_block trim_block osc_block dac_block fdc_block seq_block curvature_block startup stability powerdown
 SEQUENCER   := build/rtl/dogwood_seq.vvp
-BLOCKS      := gm_block trim_block osc_block dac_block fdc_block seq_block
+BLOCKS      := gm_block trim_block osc_block dac_block seq_block
 INPUTS      := -10 0 10
 
 .PHONY: all build main long tolerance loop-tr offset-seeds psrr power crossings test clean setup fdc-delays
@@ -107,7 +107,8 @@ crossings: setup build
 # ---------------------------------------------------------------- tests
 # A block testbench fails the tests when it crashes or prints no figures. A
 # row that it misses is judged, with the pending list, by signoff run. The
-# testbenches run side by side, without mismatch samples.
+# testbenches run side by side, without mismatch samples. The transistor FDC's
+# testbench, the longest, runs only under its row (fdc_density) in signoff run.
 test: setup build
 	python3 -m pytest -q tests
 	@printf '%s\n' $(BLOCKS) | xargs -P $(JOBS) -I{} sh -c \

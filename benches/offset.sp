@@ -40,9 +40,10 @@ VDL    dl 0 pwl(0 {vref0} {t0} {vref0} {t0 + 1u} {vref0 - span}
 RS     we dl 10k
 
 * clock and power-down
-* The clock is a smooth source with about 1.4 ns edges. A pulse source sets a
-* breakpoint at each corner of its wave, which cost a third of the time points.
-BCLK   clk_s 0 V = {vddd}*0.5*(1 + tanh(58*sin(2*pi*(time - {tclk/2})/{tclk})))
+* The clock keeps the breakpoints of a pulse source. With a smooth clock the
+* solver can reject a step after the sequencer has been called inside it,
+* and d_cosim cannot go back in time.
+VCLK   clk_s 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 RCLK   clk_s clk 100
 VPD    pd_s 0 pwl(0 {vddd} {tpd} {vddd} {tpd+1n} 0)
 RPD    pd_s pd 100
@@ -55,7 +56,7 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 set num_threads=1
 save v(dl) v(bit) v(vddd) v(vref)
 save v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfdc.tog_rise) v(xdut.xcore.xfdc.tog_fall)
-tran $&tclk $&tend 0 20n
+tran 10n $&tend 0 20n
 rusage time tranpoints traniter
 
 * integrity record for benches/integrity.py

@@ -22,9 +22,10 @@ RVREF  vref_s vref 1k
 CVREF  vref 0 10p
 
 * clock and power-down
-* The clock is a smooth source with about 1.4 ns edges. A pulse source sets a
-* breakpoint at each corner of its wave, which cost a third of the time points.
-BCLK   clk_s 0 V = {vddd}*0.5*(1 + tanh(58*sin(2*pi*(time - {tclk/2})/{tclk})))
+* The clock keeps the breakpoints of a pulse source. With a smooth clock the
+* solver can reject a step after the sequencer has been called inside it,
+* and d_cosim cannot go back in time.
+VCLK   clk_s 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 RCLK   clk_s clk 100
 VPD    pd_s 0 pwl(0 {vddd} {tpd} {vddd} {tpd+1n} 0)
 RPD    pd_s pd 100

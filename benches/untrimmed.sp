@@ -40,6 +40,7 @@ RS     we dl 10k
 * clock and power-down
 * The clock is a smooth source with about 1.4 ns edges. A pulse source sets a
 * breakpoint at each corner of its wave, which cost a third of the time points.
+* This deck has no sequencer, so no d_cosim call can fall inside a rejected step.
 BCLK   clk_s 0 V = {vddd}*0.5*(1 + tanh(58*sin(2*pi*(time - {tclk/2})/{tclk})))
 RCLK   clk_s clk 100
 VPD    pd_s 0 pwl(0 {vddd} {tpd} {vddd} {tpd+1n} 0)
@@ -67,7 +68,7 @@ Xdut we vref ibias clk pd cal dacen t8 t7 t6 t5 t4 t3 t2 t1 t0 bit vdda vddd 0 d
 set num_threads=1
 save v(dl) v(bit) v(vddd) v(vref)
 save v(xdut.xosc.clock) v(xdut.osc) v(xdut.xfdc.tog_rise) v(xdut.xfdc.tog_fall)
-tran $&tclk $&tend 0 20n
+tran 10n $&tend 0 20n
 rusage time tranpoints traniter
 
 * integrity record for benches/integrity.py
