@@ -47,14 +47,14 @@ raised before the clock stops.
 ============
 
 While PD is high every analog branch is cut, CAL is high (the transconductor's
-input is tied to VREF), the DAC is off and TRIM is 64. After PD falls the
-sequencer waits 32 clocks, then decides the seven trim bits from the most
+input is tied to VREF), the DAC is off and TRIM is 256. After PD falls the
+sequencer waits 32 clocks, then decides the nine trim bits from the most
 significant down, each on a count of BIT over 16 clocks after 4 clocks of
 settling; a bit is kept when the count is above 8. A half-step unit of the
 trim array sits on the negative fold node during the search and moves to the
 positive one when CAL falls, so the residual is within half a step. CAL then
 falls, DACEN and READY rise, and the loop slews the electrode to VREF plus the
-residual before it converts.
+residual before it converts. READY rises 212 clocks after PD falls.
 
 4. Block figures
 ================

@@ -15,7 +15,7 @@ oscillator's centre frequency before conversion starts.
                                          |                    | (DAC dummy)
  WE --+--[ input switch ]--> transconductor --> oscillator --> FDC --+--> BIT
       |        ^ CAL         (folded, triode  ^ fold nodes   ^CLK    |
-      |        |              loads)          | TRIM[6:0]            |
+      |        |              loads)          | TRIM[8:0]            |
       |     sequencer <-------------- trim array <------- BIT -------+
       |        | READY, DACEN                                        |
       +---- DAC 0/24 nA <-- break-before-make driver <---------------+
@@ -28,38 +28,36 @@ BIT. It depends on the DAC and sink currents alone.
 
 ## Results
 
-The table below gives the figures of the schematic at the typical corner
-(tt, 1.8 V, 27 C) unless a row names another, each with the run that made it. The specification's limits
-are in `signoff/dogwood.limits.toml`; what is not met yet is listed in
+The table below gives schematic figures (no layout is extracted yet), each
+with the run that made it. "CI run" is one `.ci/run` on a clean clone with an
+empty HOME on 8 cores, whose `signoff run signoff/dogwood.toml` ran every
+corner (tt, slow, fast) and reports the worst. The specification's limits are
+in `signoff/dogwood.limits.toml`; what is not met yet is listed in
 `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| start-up time of the transconductor, worst corner | 1.0 us | 5 us | `signoff run signoff/dogwood.toml` |
-| phase margin of the self-bias loop, worst corner (slow) | 77 deg | 45 deg min | `signoff sim signoff/dogwood.toml stability --corner slow` |
-| power-down VDDA current, fast corner, 70 C | 10.5 nA | 100 nA | `signoff run signoff/dogwood.toml` |
-| converted current minus input, -10 nA | 0.275 nA | 0.5 nA | `signoff sim benches/long.toml convert --corner tt` (design notes 3.1) |
-| converted current minus input, 0 nA | 0.023 nA | 0.5 nA | `signoff sim benches/long.toml convert --corner tt` (design notes 3.1) |
-| converted current minus input, +10 nA | 0.574 nA (missed) | 0.5 nA | `signoff sim benches/long.toml convert --corner tt` (design notes 3.1) |
-| wake-up, PD release to READY | 28.6 us | 60 us | `signoff sim benches/long.toml convert --corner tt` (design notes 3.1) |
-| active power at 0 nA | 26.3 uW | 60 uW | `signoff sim benches/long.toml convert --corner tt` (design notes 3.1) |
-| electrode ripple on WE, +/-10 nA | 1.75 mV | 2 mV | `signoff sim benches/long.toml convert --corner tt` (design notes 3.1) |
-| closed-loop electrode offset | 0.34 mV | | `signoff sim benches/long.toml convert --corner tt` (design notes 3.1) |
-| trim step at mid-scale | 1.63 mV | 1.5 mV | `signoff sim signoff/dogwood.toml trim_block --corner tt` |
-| trim step at the codes nearest +60 mV and -60 mV, worst corner | 2.56 mV | 2 mV | `signoff run signoff/dogwood.toml` |
-| search residual, eight offsets across one step, worst corner | 0.48 step | 0.5 step | `signoff run signoff/dogwood.toml` |
-| electrode second harmonic, 0.5 to 2.5 MHz sweep, worst corner and VREF end | 3.7 uV | 7.1 uV | `signoff sim signoff/dogwood.toml curvature_block --corner slow --at vref=0.6,1.1` |
-| oscillator slope, 0.29 to 2.82 MHz, every corner | 28.3 to 30.6 MHz/V | 27 to 33 MHz/V | `signoff sim signoff/dogwood.toml osc_block --corner C` |
-| quantiser gain at the electrode over 0.29 to 2.82 MHz, tt, VREF 0.6 V and 1.1 V | 4.07 to 4.41 GHz/V | 5.5 to 8 GHz/V | `signoff sim signoff/dogwood.toml curvature_block --corner tt --at vref=0.6,1.1` |
-| quantiser gain at the electrode over 0.29 to 2.82 MHz, worst corner (fast) | 2.92 GHz/V | 5.5 to 8 GHz/V | `signoff sim signoff/dogwood.toml curvature_block --corner fast --at vref=0.6,1.1` |
+| converted current minus input, tt, 0.85 V, -10/0/+10 nA | 1.42 / 0.27 / 0.67 nA (missed) | 0.5 nA | CI run, `convert` (design notes 3.9) |
+| converted current minus input, +/-10 nA, VREF 0.6 V and 1.1 V, worst | 1.30 nA (missed) | 0.5 nA | CI run, `convert` |
+| wake-up, PD release to READY, worst | 35.25 us | 60 us | CI run, `convert` |
+| electrode ripple on WE, worst | 3.18 mV (missed) | 2 mV | CI run, `convert` |
+| offset after calibration, three VREF, worst of 3 seeds | 0.41 mV | 8 mV (4 mV stretch) | CI run, `offset` |
+| offset with the trim at mid-scale, worst of 3 seeds | 2.14 mV | reported | CI run, `untrimmed` |
+| offset sigma of each input pair alone, tt, 10 seeds | 0.36 / 1.08 mV | 1.5 mV | CI run, `gm_block` |
+| active power at 0 nA, tt, FDC as transistors | 34.8 uW | 60 uW | `make power`, oscillator before design note 5.7 |
+| start-up of the transconductor, worst corner | 4.0 us | 5 us | CI run |
+| phase margin of the self-bias loop, worst corner | 85 deg | 45 deg min | CI run |
+| power-down VDDA current, fast, 70 C | 2.8 nA | 100 nA | CI run |
+| transconductor electrode noise in 1 kHz, worst | 6.1 pA | 8.4 pA | CI run, `gm_block` |
+| quantiser gain at WE, 0.29 to 2.82 MHz, every corner | 6.25 to 7.58 GHz/V | 5.5 to 8 GHz/V | `curvature_block` (design notes 5.8) |
+| trim step near +/-60 mV, worst | 0.46 mV | 0.5 mV | CI run, `trim_block` |
+| DAC ratio error, worst | 0.55 % | 1 % | CI run, `dac_block` |
 
-No row of the conversion is signed off yet. The whole-macro testbenches cost
-3.2 s to 4.5 s of CPU a clock with the tolerance that the FDC needs, so a
-convert run of 1,859 clocks takes about two hours and the three runs of the
-typical row alone exceed what CI can spend. They run through `make` and not in
-CI. At +10 nA the electrode was still moving during the window, so that input
-misses its limit. The design notes (`doc/design_notes.rst`, sections 3.1 and
-3.5) give both problems, and `signoff/pending` lists every open row.
+The conversion rows are not met. The loop's own time constant came out at
+23 us to 36 us against the 23 us of the wait, and the ripple grew with the
+present oscillator (design notes 3.9). The convert runs cost 0.8 s to 2.0 s of
+CPU a clock under CI's load, so they run through `make` and not in CI
+(design notes 3.8).
 
 ## Set-up and use
 
@@ -72,15 +70,18 @@ every failed item is on the pending list.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | builds the xschem netlists and the sequencer, then converts -10, 0 and +10 nA at the typical corner and prints the converted current against the input (about two and a half hours, the three inputs side by side) |
-| `make test` | runs the measurement tests and every block testbench at the typical corner |
+| `make`      | builds the xschem netlists and the sequencer, then converts -10, 0 and +10 nA at the typical corner and prints the converted current against the input (about 50 minutes, the three inputs side by side) |
+| `make test` | runs the measurement tests and the block testbenches at the typical corner (the transistor FDC's only under its row in `signoff run`) |
+| `make long` | the runs kept out of CI: `tolerance`, `loop-tr`, `offset-seeds`, `psrr` and `power`, each also a target of its own |
+| `make crossings` | each block's shortest testbench at the four crossed corners of `benches/crossings.toml` |
 | `make fdc-delays` | rewrites the corner delays of the event-driven FDC (`cells/dogwood_fdc_event.spice`) from the kit's Liberty |
 | `bash .ci/run` | installs what CI needs, builds, runs `make test` and then `signoff run` on every configuration |
 
 `make` installs pytest when it is missing, so both commands work on a fresh
-machine of this kind. `.ci/run` took 803 s on 8 cores (clean clone, empty
-HOME); its last line is `SIGNOFF OPEN`, because the rows listed in
-`signoff/pending` are open.
+machine of this kind. The `.ci/run` that made the figures above, with the
+convert runs still in CI, took 8,717 s on 8 cores and ended in `SIGNOFF FAIL`
+on the rows now listed in `signoff/pending`; CI now leaves the convert runs
+to `make` (design notes 3.8 and 4).
 
 ## Layout of the repository
 
