@@ -15,9 +15,15 @@ import sys
 # node (last part of its path) and the supply that it swings to
 NODES = {"clock": "vdda", "osc": "vdda", "tog_rise": "vddd", "tog_fall": "vddd"}
 
-# Edges are taken with hysteresis between a third and two thirds of the supply.
-LOW = 1 / 3
-HIGH = 2 / 3
+# Edges are taken with hysteresis between 40 % and 60 % of the supply. The
+# record holds only the solver's time points, so an edge can show a peak that
+# falls short of its true swing by a few per cent.
+LOW = 0.4
+HIGH = 0.6
+
+# A response may be stamped up to this long before its cause: when one time
+# step spans both edges, the interpolated crossings cannot order them.
+EARLY = 5e-9
 
 # The oscillator's latch and the toggles respond within a few ns. A response must
 # come within this time of its cause, which is shorter than the 91 ns half-period
@@ -75,20 +81,29 @@ def read_record(path):
 def edges(times, values, supply):
     """Rising and falling edge times of one node.
 
-    A node starts in the state that it first reaches, so the settling of the
-    operating point gives no edge. Power-down holds the oscillator's latch in
-    reset, so a record that starts in power-down starts with OSC at rest."""
+    An edge counts when the node swings from LOW to HIGH of the supply (or
+    back), and is timed where it left the first of them: a latch starts to
+    move as its clock passes its own threshold, which can come before the
+    clock reaches HIGH. A node starts in the state that it
+    first reaches, so the settling of the operating point gives no edge.
+    Power-down holds the oscillator's latch in reset, so a record that starts
+    in power-down starts with OSC at rest."""
     low, high = LOW * supply, HIGH * supply
     rising, falling = [], []
     state = None
+    left_low = left_high = times[0]
     for index, value in enumerate(values):
+        if index and values[index - 1] < low <= value:
+            left_low = _crossing(times, values, index, low)
+        if index and values[index - 1] > high >= value:
+            left_high = _crossing(times, values, index, high)
         if value >= high and state is not True:
             if state is False:
-                rising.append(_crossing(times, values, index, high))
+                rising.append(left_low)
             state = True
         elif value <= low and state is not False:
             if state is True:
-                falling.append(_crossing(times, values, index, low))
+                falling.append(left_high)
             state = False
     return rising, falling
 
@@ -100,26 +115,27 @@ def _crossing(times, values, index, level):
     return times[index - 1] + share * (times[index] - times[index - 1])
 
 
-def misses(causes, responses, end, latency=LATENCY):
+def misses(causes, responses, end, latency=LATENCY, early=EARLY):
     """Causes not followed by exactly one response within the latency.
 
-    A response before the first cause, or later than the latency after the
-    cause before it, counts as a miss. The last cause may lack its response
+    Each cause opens its window `early` before its own time. A response before
+    the first window, or later than the latency after the cause before it,
+    counts as a miss. The last cause may lack its response
     while it is younger than the latency at the end of the record (an edge in
     flight)."""
-    causes = sorted(causes)
+    causes = sorted(cause - early for cause in causes)
     responses = sorted(responses)
     if not causes:
         return len(responses)
     count = bisect.bisect_left(responses, causes[0])
     for index, cause in enumerate(causes):
         stop = causes[index + 1] if index + 1 < len(causes) else math.inf
-        deadline = min(cause + latency, stop)
+        deadline = min(cause + early + latency, stop)
         first = bisect.bisect_left(responses, cause)
         middle = bisect.bisect_left(responses, deadline)
         last = bisect.bisect_left(responses, stop)
         inside, outside = middle - first, last - middle
-        if inside == 0 and outside == 0 and stop == math.inf and end < cause + latency:
+        if inside == 0 and outside == 0 and stop == math.inf and end < cause + early + latency:
             continue
         count += abs(inside - 1) + outside
     return count

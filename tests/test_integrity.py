@@ -160,6 +160,55 @@ def test_osc_edge_before_any_firing_is_counted():
     assert counts(times, nodes)["comparator_miss"] == 1
 
 
+def slow_edge(times, start, rise, supply):
+    """A node at rest that rises linearly from `start` over `rise` seconds."""
+    return [supply * min(max((time - start) / rise, 0.0), 1.0) for time in times]
+
+
+def test_edge_is_timed_where_it_leaves_the_first_level():
+    times = [index * 0.1e-9 for index in range(200)]
+    rising, falling = integrity.edges(times, slow_edge(times, 5e-9, 6e-9, VDDA), VDDA)
+    assert falling == []
+    assert rising == [pytest.approx(7.4e-9, abs=1e-12)]
+    falling_values = [VDDA - value for value in slow_edge(times, 5e-9, 6e-9, VDDA)]
+    rising, falling = integrity.edges(times, falling_values, VDDA)
+    assert rising == []
+    assert falling == [pytest.approx(7.4e-9, abs=1e-12)]
+
+
+def test_edge_short_of_the_full_swing_counts():
+    times = [index * 0.1e-9 for index in range(200)]
+    values = [0.62 * value for value in slow_edge(times, 5e-9, 1e-9, VDDA)]
+    assert len(integrity.edges(times, values, VDDA)[0]) == 1
+    values = [0.58 * value for value in slow_edge(times, 5e-9, 1e-9, VDDA)]
+    assert integrity.edges(times, values, VDDA) == ([], [])
+
+
+def test_latch_moving_inside_a_slow_clock_edge_is_not_counted():
+    # the clock takes 6 ns from rest to VDDA; OSC starts to move at mid-rail,
+    # 1 ns before the clock reaches two thirds, and again for the next firing
+    times = [index * 0.05e-9 for index in range(6000)]
+    clock = [max(a, b) for a, b in zip(slow_edge(times, 10e-9, 6e-9, VDDA),
+                                       slow_edge(times, 160e-9, 6e-9, VDDA))]
+    clock = [value if time < 40e-9 or time >= 160e-9 else 0.0 for time, value in zip(times, clock)]
+    osc = [value if time < 163e-9 else VDDA - VDDA * min((time - 163e-9) / 0.2e-9, 1.0)
+           for time, value in zip(times, slow_edge(times, 13e-9, 0.2e-9, VDDA))]
+    nodes = {"clock": clock, "osc": osc,
+             "tog_rise": slow_edge(times, 14e-9, 0.2e-9, VDDD),
+             "tog_fall": [0.0 if time < 164e-9 else VDDD for time in times]}
+    figures = counts(times, nodes)
+    assert (figures["comparator_firings"], figures["osc_edges"]) == (2, 2)
+    assert figures["comparator_miss"] == 0
+    assert figures["fdc_miss"] == 0
+    # OSC edges 8 ns before each clock edge starts: the first comes before any
+    # firing, the second is outside the first firing's latency, and the
+    # second firing has no answer (2 + 1 + 1)
+    early = [value if time < 152e-9 else VDDA - VDDA * min((time - 152e-9) / 0.2e-9, 1.0)
+             for time, value in zip(times, slow_edge(times, 2e-9, 0.2e-9, VDDA))]
+    nodes["osc"] = early
+    assert counts(times, nodes)["comparator_miss"] == 4
+
+
 def test_misses_known_answers():
     assert integrity.misses([10, 20, 30], [11, 21, 31], 40, 5) == 0
     assert integrity.misses([10, 20, 30], [11, 31], 40, 5) == 1
@@ -168,6 +217,9 @@ def test_misses_known_answers():
     assert integrity.misses([10, 20, 30], [11, 21], 32, 5) == 0
     assert integrity.misses([10, 20, 30], [11, 21], 36, 5) == 1
     assert integrity.misses([], [3], 10, 5) == 1
+    # a response inside the same solver step, stamped just before its cause
+    assert integrity.misses([10, 20], [9.5, 21], 40, 5, early=1) == 0
+    assert integrity.misses([10, 20], [8, 21], 40, 5, early=1) == 2
 
 
 # ------------------------------------------------------------------ files
