@@ -73,7 +73,7 @@ $(LOOP_TR): benches/convert.sp $(TRANSISTOR)
 # ---------------------------------------------------------------- main job
 # The whole macro converting -10, 0 and +10 nA at tt, the three runs side by side.
 main: setup build
-	signoff sim $(LONG) convert --corner tt --at iin=-10,0,10 \
+	signoff sim $(LONG) convert --corner tt --at iin=-10,0,10 --at vref=0.85 \
 	    | grep -E '^convert|^Not' | sed 's/, /\n    /g' \
 	    | grep -E '^convert|converted_na|target_na|error_na|drift_na|wake_us|settle_us|tau_us|wait_taus|ripple_mv|comparator_miss|fdc_miss'
 

@@ -4,7 +4,7 @@ dogwood convert testbench
 * ------------------------------------------------------------------------
 .param vdd=1.8 vddd=1.8 iin=0 vref=0.85
 .param tclk={1/6e6} tpd=1u
-.param tau=23u
+.param tau=37u
 .param tready={tpd + 212*tclk}
 .param tstep={tready + 2*tau}
 .param twin={tstep + 5*tau}
@@ -46,10 +46,15 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 
 .ic v(dl)={vref} v(we)={vref}
 
-* The wait after the sensor step is five of the budget's largest loop time
-* constant (23 us at 5.5 GHz/V). The run measures its own time constant and
-* prints how many of them the wait held.
-.option klu bypass=1
+* The wait after the sensor step is five of the loop's largest time constant.
+* The loop's time constant is Cdl/G + Rs*Cdl: 20 us to 26 us from the quantiser
+* gain plus 10 us from the electrode's own series resistance, which the
+* transconductor sees in series with the DAC current; the runs timed 23 us
+* to 36 us. The run measures its own time constant and prints how many of
+* them the wait held.
+* No device bypass: with bypass the charge at WE is not conserved and the
+* transconductor's input read a mean of 0.65 nA that no device carries.
+.option klu
 
 .control
 set num_threads=1
@@ -58,11 +63,10 @@ save v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfdc.tog_rise) v(xd
 
 * solver setting
 * The loop's own time constant, not the clock, sets the largest step. The
-* tight setting (reltol 1e-4, 2 ns, no bypass) is the reference that the
+* tight setting (reltol 1e-4, 2 ns) is the reference that the
 * default one is compared with.
 if tight = 1
   option reltol=1e-4
-  option bypass=0
   tran 10n $&tend 0 2n
 else
   tran 10n $&tend 0 20n

@@ -50,7 +50,8 @@ RPD    pd_s pd 100
 
 Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 
-.option klu bypass=1
+* No device bypass, which does not conserve the charge at WE (design notes 3.11).
+.option klu
 
 .control
 set num_threads=1

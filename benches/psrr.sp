@@ -4,7 +4,7 @@ dogwood psrr testbench
 * ------------------------------------------------------------------------
 .param vdd=1.8 vddd=1.8 iin=0 vref=0.85
 .param tclk={1/6e6} tpd=1u
-.param tau=23u
+.param tau=37u
 .param tready={tpd + 212*tclk}
 .param tstep={tready + 2*tau}
 .param twin={tstep + 5*tau}
@@ -45,7 +45,8 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 
 .ic v(dl)={vref} v(we)={vref}
 
-.option klu bypass=1
+* No device bypass, which does not conserve the charge at WE (design notes 3.11).
+.option klu
 
 .control
 set num_threads=1

@@ -62,7 +62,8 @@ XBD    hi  0 0 vddd vddd dacen sky130_fd_sc_hd__buf_2
 
 Xdut we vref ibias clk pd cal dacen t8 t7 t6 t5 t4 t3 t2 t1 t0 bit vdda vddd 0 dogwood_core
 
-.option klu bypass=1
+* No device bypass, which does not conserve the charge at WE (design notes 3.11).
+.option klu
 
 .control
 set num_threads=1
