@@ -60,96 +60,102 @@ residual before it converts. READY rises 212 clocks after PD falls.
 ================
 
 The table below gives the block figures at the typical corner (tt, 1.8 V,
-27 C). Each comes from ``signoff sim signoff/dogwood.toml BENCH --corner tt``,
-which ``make test`` runs for every block testbench except ``curvature_block``.
-The curvature and quantiser gain are given at VREF 0.6 V and 1.1 V.
+27 C). The transconductor, trim, curvature, DAC and FDC figures come from the
+``.ci/run`` of commit 0accc4a (``signoff run signoff/dogwood.toml``, every
+corner), the oscillator and sequencer figures from ``signoff sim
+signoff/dogwood.toml osc_block seq_block --corner tt`` on the same circuits.
+Offset sigmas are over the 10 mismatch seeds of ``gm_block``. The curvature
+and quantiser gain are given at VREF 0.6 V and 1.1 V.
 
 ==============================  ==============  ============  ================
 Figure                          Value           Target        Testbench
 ==============================  ==============  ============  ================
 transconductor gain             222 V/V         205 to 235    gm_block
 gain spread over +/-50 mV out   0.05 %          5 %           gm_block
-output pole                     155 kHz                       gm_block
-input noise at 1 Hz             0.83 uV/rtHz                  gm_block
-input noise at 1 kHz            44 nV/rtHz                    gm_block
+output pole                     144 kHz                       gm_block
+input noise at 1 Hz             0.88 uV/rtHz                  gm_block
+input noise at 1 kHz            47 nV/rtHz                    gm_block
 electrode current noise, 1 kHz  5.9 pA          8.4 pA        gm_block
 capacitance on WE               1.9 pF                        gm_block
 nMOS share of gm, VREF 1.1 V    0.65                          gm_block
-offset sigma, nMOS pair alone   0.46 mV         1.5 mV        gm_block
-offset sigma, pMOS pair alone   0.66 mV         1.5 mV        gm_block
+offset sigma, nMOS pair alone   0.36 mV         1.5 mV        gm_block
+offset sigma, pMOS pair alone   1.08 mV         1.5 mV        gm_block
 transconductor supply current   5.87 uA         10 uA         gm_block
 trim array supply current       4.72 uA         6 uA          gm_block
 trim step at mid-scale          0.32 mV         0.4 mV        trim_block
 trim step near +60 mV           0.43 mV         0.5 mV        trim_block
 trim step near -60 mV           0.44 mV         0.5 mV        trim_block
-trim range                      +/-110 mV       +/-60 mV      trim_block
+trim range                      +110/-111 mV    +/-60 mV      trim_block
 search residual, worst          0.48 step       0.5 step      trim_block
-oscillator ceiling              4.76 MHz        3.3 to 5.5    osc_block
-oscillator slope at 0.29 MHz    30.3 MHz/V      27 to 33      osc_block
-oscillator slope at 1.5 MHz     30.5 MHz/V      27 to 33      osc_block
-oscillator slope at 2.82 MHz    29.8 MHz/V      27 to 33      osc_block
-second harmonic, 0.5-2.5 MHz    0.93 %                        osc_block
-comparator delay                12.0 ns         20 ns         osc_block
-oscillator supply current       4.70 uA         5 uA          osc_block
-quantiser gain at WE, smallest  4.07 GHz/V      5.5 to 8      curvature_block
-quantiser gain at WE, largest   4.41 GHz/V      5.5 to 8      curvature_block
-electrode 2nd harmonic, worst   2.63 uV         7.1 uV        curvature_block
-DAC source                      23.91 nA        24 nA         dac_block
+oscillator ceiling              4.71 MHz        3.3 to 5.5    osc_block
+oscillator slope at 0.29 MHz    31.6 MHz/V      27 to 33      osc_block
+oscillator slope at 1.5 MHz     32.2 MHz/V      27 to 33      osc_block
+oscillator slope at 2.82 MHz    30.7 MHz/V      27 to 33      osc_block
+second harmonic, 0.5-2.5 MHz    1.20 %                        osc_block
+comparator delay                11.9 ns         20 ns         osc_block
+oscillator supply current       5.50 uA         5 uA          osc_block
+quantiser gain at WE, smallest  6.82 GHz/V      5.5 to 8      curvature_block
+quantiser gain at WE, largest   7.58 GHz/V      5.5 to 8      curvature_block
+electrode 2nd harmonic, worst   1.71 uV         7.1 uV        curvature_block
+DAC source                      23.93 nA        24 nA         dac_block
 DAC sink                        11.96 nA        12 nA         dac_block
 asymmetric edge charge          0.28 aC         2 aC          dac_block
 FDC density at 2.8 MHz          0.930           0.933         fdc_block
 FDC density at 4.5 MHz          1               1             fdc_block
-sequencer search, known code    77 of 77                      seq_block
+sequencer search, known code    309 (309 set)                 seq_block
 ==============================  ==============  ============  ================
 
-The oscillator's slope stays within 27 MHz/V to 33 MHz/V over the loop's
-whole range, 0.29 MHz to 2.82 MHz, at every corner: 28.3 MHz/V to 29.2 MHz/V
-at slow and 28.7 MHz/V to 30.6 MHz/V at fast (``osc_block`` at each corner).
-Measured from the electrode through the trim and oscillator, Kg over six
-segments of that range is 4.07 GHz/V to 4.41 GHz/V at tt, 2.99 GHz/V to
-3.27 GHz/V at slow and 2.92 GHz/V to 3.14 GHz/V at fast (``curvature_block``
-at each corner), because this transconductor gives about 140 V/V near its
-balance point at tt and 100 V/V to 110 V/V at the other corners. With 205 V/V
-to 235 V/V the same oscillator puts Kg at 5.8 GHz/V to 7.2 GHz/V. The
-electrode's second harmonic for a sine that sweeps the oscillator from
-0.5 MHz to 2.5 MHz is at most 3.7 uV (slow, VREF 1.1 V), against 7.1 uV,
-which is 6.1 pA rms of harmonic current through 1 nF at 194 Hz.
+The oscillator draws 5.5 uA against its 5 uA share: its threshold string
+carries 1 uA (design notes 5.8). At every corner and both ends of the sweep,
+Kg over six segments of 0.29 MHz to 2.82 MHz is 6.25 GHz/V to 7.58 GHz/V
+(``curvature_block`` in that CI run, rows ``quantiser_gain_min`` and
+``quantiser_gain_max``).
 
 5. Macro figures
 ================
 
-The rows that CI runs are given below, from ``signoff run
-signoff/dogwood.toml`` (worst of the three corners). The last four are the
-project's own rows, taken from the trim requirement and the loop budget.
+The rows below come from ``signoff run signoff/dogwood.toml`` in the
+``.ci/run`` of commit 0accc4a (worst of tt, slow and fast, and of the
+mismatch seeds where a row takes them). They are schematic figures. That run
+still set device bypass in the whole-macro testbenches; the offset figures
+are the ones it affects least, since the offset testbench drives the
+electrode through its 10 kOhm without the double-layer capacitance (design
+notes 3.11).
 
-===========================  ==========  ===========  =======
-Row                          Value       Limit        Status
-===========================  ==========  ===========  =======
-start-up time                1.0 us      5 us         met
-self-bias phase margin       77 deg      45 deg       met
-power-down VDDA current      10.5 nA     100 nA       met
-trim search residual         0.48 step   0.5 step     met
-trim step near +/-60 mV      2.56 mV     2 mV         open
-electrode 2nd harmonic       3.7 uV      7.1 uV       met
-quantiser gain, smallest     2.92 GHz/V  5.5 to 8     open
-quantiser gain, largest      3.14 GHz/V  5.5 to 8     open
-===========================  ==========  ===========  =======
+================================  ===========  ===========  =======
+Row                               Value        Limit        Status
+================================  ===========  ===========  =======
+offset after calibration          0.41 mV      8 mV         met
+offset, trim at mid-scale         2.14 mV      reported
+start-up time                     4.4 us       5 us         met
+self-bias phase margin            85 deg       45 deg       met
+power-down VDDA current           2.8 nA       100 nA       met
+trim search residual              0.48 step    0.5 step     met
+trim step near +/-60 mV           0.46 mV      0.5 mV       met
+electrode 2nd harmonic            2.5 uV       7.1 uV       met
+quantiser gain                    6.25-7.58    5.5 to 8     met
+                                  GHz/V
+transconductor gain               209-229 V/V  205 to 235   met
+electrode current noise, 1 kHz    6.1 pA       8.4 pA       met
+DAC ratio error                   0.55 %       1 %          met
+FDC views, count difference       1            1            met
+================================  ===========  ===========  =======
 
 The conversion rows run through ``make`` (the convert testbench from
-``benches/long.toml`` at tt and VREF 0.85 V) and are not signed off. The table
-below gives the three runs of that testbench started with ``signoff sim
-benches/long.toml convert --corner tt``, one for each input (design notes 3.1).
+``benches/long.toml``) and are not signed off; ``signoff/pending`` lists them
+with their figures. The table below gives the three runs of ``make`` at tt and
+VREF 0.85 V, without device bypass and with the wait of design note 3.12.
 
-===========================  ==========  ==========  ===========  ==========
-Figure                       -10 nA      0 nA        +10 nA       Limit
-===========================  ==========  ==========  ===========  ==========
-converted minus input        0.275 nA    0.023 nA    0.574 nA     0.5 nA
-wake-up, PD to READY         28.6 us     28.6 us     28.6 us      60 us
-ripple on WE                 1.74 mV     1.74 mV     1.75 mV      2 mV
-active power                 26.9 uW     26.3 uW     24.6 uW      60 uW
-closed-loop offset           0.34 mV     0.34 mV     0.34 mV
-===========================  ==========  ==========  ===========  ==========
+===========================  ==============  ==============  ===========  ==========
+Figure                       -10 nA          0 nA            +10 nA       Limit
+===========================  ==============  ==============  ===========  ==========
+converted minus input        not finished    not finished    0.025 nA     0.5 nA
+loop time constant                                           31.1 us
+wait after the step                                          5.95 tau     5 tau
+ripple on WE                                                 0.74 mV      2 mV
+wake-up, PD to READY                                         35.25 us     60 us
+closed-loop offset                                           -0.17 mV
+===========================  ==============  ==============  ===========  ==========
 
-At +10 nA the electrode was still moving during the window, so that input
-misses its limit. The design notes give the details and the pending list
-gives every open row.
+The runs at -10 nA and 0 nA had not finished when this table was written
+(more than 63 CPU minutes each, beside a ``.ci/run``).

@@ -136,8 +136,9 @@ The table lists every finding, serious ones first.
      - serious
      - A whole-macro clock cost 3.2 to 5.7 CPU s, so none of the locked
        whole-macro rows could run in CI.
-     - Event view of the FDC in the whole-macro testbenches, KLU and device
-       bypass, the default tolerance with a largest step of 20 ns, a lean
+     - Event view of the FDC in the whole-macro testbenches, KLU, the default
+       tolerance with a largest step of 20 ns (device bypass was dropped: it
+       failed the tolerance comparison, design notes 3.11), a lean
        netlist, a 9-bit trim that leaves no slew after READY, and the offset
        references measured after one calibration.
      - The CPU a clock, its attribution and the attempts in the design notes
@@ -157,8 +158,10 @@ The table lists every finding, serious ones first.
      - serious
      - Three time constants leave part of a step on the electrode, and the
        first build missed +10 nA after 3.2 of them.
-     - Five time constants of the budget's largest (23 us) after the step;
-       Kg held from 0.29 MHz to 2.82 MHz; drift printed beside each error.
+     - Five time constants of 37 us after the step: the loop's time constant
+       is Cdl/G plus Rs Cdl, 10 us more than the budget's 23 us, and the runs
+       timed up to 35.7 us (design notes 3.12); Kg held from 0.29 MHz to
+       2.82 MHz; drift printed beside each error.
      - ``convert`` and ``psrr`` print ``drift_na``; ``convert`` measures its
        own time constant and the project row ``convert_wait`` holds the wait
        to at least five of them; the rows ``quantiser_gain_min`` and
@@ -173,7 +176,9 @@ The table lists every finding, serious ones first.
        with the FDC as transistors.
      - Project rows ``integrity_*`` on the counts of the convert, offset
        and untrimmed runs in CI; ``fdc_equiv`` and the row
-       ``fdc_equivalence``; ``make tolerance`` (design notes, section 3);
+       ``fdc_equivalence``; ``make tolerance`` and scratch runs of the
+       shortened convert testbench, in which device bypass failed the
+       comparison by 0.9 nA and 1.6 mV (design notes 3.11);
        ``make power`` for the locked row ``power``, which is pending for
        its cost in CI (design notes 3.8).
    * - R5
@@ -189,7 +194,10 @@ The table lists every finding, serious ones first.
        corners or extraction can push past 2 mV.
      - Spikes on WE budgeted at 1 mV at every corner.
      - ``convert`` prints the double-layer ripple beside the WE ripple at
-       every corner and both ends of VREF (row ``ripple``).
+       every corner and both ends of VREF (row ``ripple``). The 2 mV to
+       3 mV of the CI run with device bypass came from the solver; shortened
+       scratch runs without it gave 0.64 mV to 0.77 mV at tt (design notes
+       3.11).
    * - R7
      - moderate
      - A fixed count of clocks to READY passes the wake-up row even when the

@@ -37,10 +37,11 @@ in `signoff/dogwood.limits.toml`; what is not met yet is listed in
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| converted current minus input, tt, 0.85 V, -10/0/+10 nA | 1.42 / 0.27 / 0.67 nA (missed) | 0.5 nA | CI run, `convert` (design notes 3.9) |
-| converted current minus input, +/-10 nA, VREF 0.6 V and 1.1 V, worst | 1.30 nA (missed) | 0.5 nA | CI run, `convert` |
+| converted current minus input, tt, 0.85 V, -10/0/+10 nA | +10 nA: 0.025 nA (met); -10 and 0 nA: not finished | 0.5 nA | `make` (design notes 3.11, 3.12) |
+| converted current minus input, +/-10 nA, VREF 0.6 V and 1.1 V, worst | 1.30 nA (missed, with device bypass) | 0.5 nA | CI run, `convert` (design notes 3.9) |
 | wake-up, PD release to READY, worst | 35.25 us | 60 us | CI run, `convert` |
-| electrode ripple on WE, worst | 3.18 mV (missed) | 2 mV | CI run, `convert` |
+| electrode ripple on WE, tt, 0.85 V | 0.74 mV at +10 nA | 2 mV | `make` |
+| electrode ripple on WE, every corner, worst | 3.18 mV (missed, with device bypass) | 2 mV | CI run, `convert` |
 | offset after calibration, three VREF, worst of 3 seeds | 0.41 mV | 8 mV (4 mV stretch) | CI run, `offset` |
 | offset with the trim at mid-scale, worst of 3 seeds | 2.14 mV | reported | CI run, `untrimmed` |
 | offset sigma of each input pair alone, tt, 10 seeds | 0.36 / 1.08 mV | 1.5 mV | CI run, `gm_block` |
@@ -53,11 +54,14 @@ in `signoff/dogwood.limits.toml`; what is not met yet is listed in
 | trim step near +/-60 mV, worst | 0.46 mV | 0.5 mV | CI run, `trim_block` |
 | DAC ratio error, worst | 0.55 % | 1 % | CI run, `dac_block` |
 
-The conversion rows are not met. The loop's own time constant came out at
-23 us to 36 us against the 23 us of the wait, and the ripple grew with the
-present oscillator (design notes 3.9). The convert runs cost 0.8 s to 2.0 s of
-CPU a clock under CI's load, so they run through `make` and not in CI
-(design notes 3.8).
+The CI run's conversion figures were made with device bypass, which does not
+conserve the charge at WE: the transconductor's input appeared to carry
+0.65 nA and the loop balanced it (design notes 3.11). No testbench sets it
+now. The loop's time constant includes the electrode's own Rs Cdl (10 us),
+so the wait after the sensor step is 5 x 37 us (design notes 3.12). The
+convert runs cost 1 s to 2 s of CPU a clock under load, so the 15 of them
+run through `make` and not in CI (design notes 3.8); the corners and the ends
+of the sweep have not been run again without bypass.
 
 ## Set-up and use
 
@@ -70,7 +74,7 @@ every failed item is on the pending list.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | builds the xschem netlists and the sequencer, then converts -10, 0 and +10 nA at the typical corner and prints the converted current against the input (about 50 minutes, the three inputs side by side) |
+| `make`      | builds the xschem netlists and the sequencer, then converts -10, 0 and +10 nA at the typical corner and VREF 0.85 V and prints the converted current against the input (the +10 nA run took 5,492 CPU s, 2.4 s a clock, beside a `.ci/run`, the three inputs side by side) |
 | `make test` | runs the measurement tests and the block testbenches at the typical corner (the transistor FDC's only under its row in `signoff run`) |
 | `make long` | the runs kept out of CI: `tolerance`, `loop-tr`, `offset-seeds`, `psrr` and `power`, each also a target of its own |
 | `make crossings` | each block's shortest testbench at the four crossed corners of `benches/crossings.toml` |
@@ -78,10 +82,13 @@ every failed item is on the pending list.
 | `bash .ci/run` | installs what CI needs, builds, runs `make test` and then `signoff run` on every configuration |
 
 `make` installs pytest when it is missing, so both commands work on a fresh
-machine of this kind. The `.ci/run` that made the figures above, with the
-convert runs still in CI, took 8,717 s on 8 cores and ended in `SIGNOFF FAIL`
-on the rows now listed in `signoff/pending`; CI now leaves the convert runs
-to `make` (design notes 3.8 and 4).
+machine of this kind. "CI run" in the table is the `.ci/run` of commit
+0accc4a, with the convert runs still in CI and device bypass set, which took
+8,717 s on 8 cores and ended in `SIGNOFF FAIL` on the rows now listed in
+`signoff/pending`. The `.ci/run` of commit 934d761 (no device bypass, convert
+runs in `make`) ended in `SIGNOFF OPEN` with every failed item pending and
+took 5,834 s of wall time and 585 CPU minutes, with the three `make` convert
+runs sharing the 8 cores for all of it (design notes 3.8, 3.11).
 
 ## Layout of the repository
 
