@@ -82,7 +82,7 @@ main: setup build
 long: tolerance loop-tr offset-seeds psrr power
 
 tolerance: setup build
-	signoff sim $(LONG) convert --corner tt --at iin=10 --at tight=0,1
+	signoff sim $(LONG) convert --corner tt --at iin=10 --at vref=0.85 --at tight=0,1
 
 loop-tr: setup build
 	signoff sim $(LONG) convert_tr --corner tt --at iin=10

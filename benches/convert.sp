@@ -53,8 +53,9 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 * to 36 us. The run measures its own time constant and prints how many of
 * them the wait held.
 * No device bypass: with bypass the charge at WE is not conserved and the
-* transconductor's input read a mean of 0.65 nA that no device carries.
-.option klu
+* transconductor's input read a mean of 0.65 nA that no device carries. It is
+* set off here so that the deck does not rest on the simulator's default.
+.option klu bypass=0
 
 .control
 set num_threads=1

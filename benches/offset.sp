@@ -50,8 +50,9 @@ RPD    pd_s pd 100
 
 Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 
-* No device bypass, which does not conserve the charge at WE (design notes 3.11).
-.option klu
+* No device bypass, which does not conserve the charge at WE (design notes 3.11);
+* set here so that the deck does not rest on the simulator's default.
+.option klu bypass=0
 
 .control
 set num_threads=1

@@ -45,8 +45,9 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 
 .ic v(dl)={vref} v(we)={vref}
 
-* No device bypass, which does not conserve the charge at WE (design notes 3.11).
-.option klu
+* No device bypass, which does not conserve the charge at WE (design notes 3.11);
+* set here so that the deck does not rest on the simulator's default.
+.option klu bypass=0
 
 .control
 set num_threads=1

@@ -62,8 +62,9 @@ XBD    hi  0 0 vddd vddd dacen sky130_fd_sc_hd__buf_2
 
 Xdut we vref ibias clk pd cal dacen t8 t7 t6 t5 t4 t3 t2 t1 t0 bit vdda vddd 0 dogwood_core
 
-* No device bypass, which does not conserve the charge at WE (design notes 3.11).
-.option klu
+* No device bypass, which does not conserve the charge at WE (design notes 3.11);
+* set here so that the deck does not rest on the simulator's default.
+.option klu bypass=0
 
 .control
 set num_threads=1
