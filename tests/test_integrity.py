@@ -186,7 +186,7 @@ def test_edge_short_of_the_full_swing_counts():
 
 def test_latch_moving_inside_a_slow_clock_edge_is_not_counted():
     # the clock takes 6 ns from rest to VDDA; OSC starts to move at mid-rail,
-    # 1 ns before the clock reaches two thirds, and again for the next firing
+    # 0.6 ns before the clock reaches HIGH (60 %), and again for the next firing
     times = [index * 0.05e-9 for index in range(6000)]
     clock = [max(a, b) for a, b in zip(slow_edge(times, 10e-9, 6e-9, VDDA),
                                        slow_edge(times, 160e-9, 6e-9, VDDA))]
