@@ -18,7 +18,7 @@ SEQUENCER   := build/rtl/dogwood_seq.vvp
 BLOCKS      := gm_block trim_block osc_block dac_block seq_block
 INPUTS      := -10 0 10
 
-.PHONY: all build main long tolerance loop-tr offset-seeds psrr power crossings test clean setup fdc-delays
+.PHONY: all build main long convert tolerance loop-tr offset-seeds psrr power crossings test clean setup fdc-delays
 
 all: main
 
@@ -79,7 +79,12 @@ main: setup build
 
 # ---------------------------------------------------------------- long runs
 # Recorded in the design notes, failures too. None of them gates CI.
-long: tolerance loop-tr offset-seeds psrr power
+long: convert tolerance loop-tr offset-seeds psrr power
+
+# Every point of the convert rows: the three inputs at tt and 0.85 V, and
+# -10 and +10 nA at both ends of the sweep at every corner, 15 runs.
+convert: setup build
+	signoff sim $(LONG) convert
 
 tolerance: setup build
 	signoff sim $(LONG) convert --corner tt --at iin=10 --at vref=0.85 --at tight=0,1
@@ -94,9 +99,7 @@ power: setup build
 	signoff sim $(LONG) power --corner tt
 
 psrr: setup build
-	signoff sim $(LONG) psrr --corner tt --at iin=0,8
-	signoff sim $(LONG) psrr --corner slow --at iin=0,8
-	signoff sim $(LONG) psrr --corner fast --at iin=0,8
+	signoff sim $(LONG) psrr
 
 # Each block's shortest testbench at the crossed corners.
 crossings: setup build

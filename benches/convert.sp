@@ -30,8 +30,10 @@ CVREF  vref 0 10p
 * clock and power-down
 * The clock keeps the breakpoints of a pulse source. With a smooth clock the
 * solver can reject a step after the sequencer has been called inside it,
-* and d_cosim cannot go back in time.
-VCLK   clk_s 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+* and d_cosim cannot go back in time. Its edges take 0.2 ns, as from a kit
+* clock buffer: with 1 ns edges the FDC's clock buffer switched inside each
+* ramp in many small steps, about 12 % more CPU a clock (design notes 3.13).
+VCLK   clk_s 0 pulse(0 {vddd} {tclk/2} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 RCLK   clk_s clk 100
 VPD    pd_s 0 pwl(0 {vddd} {tpd} {vddd} {tpd+1n} 0)
 RPD    pd_s pd 100

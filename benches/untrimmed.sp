@@ -46,19 +46,19 @@ RCLK   clk_s clk 100
 VPD    pd_s 0 pwl(0 {vddd} {tpd} {vddd} {tpd+1n} 0)
 RPD    pd_s pd 100
 
-* trim at mid-scale, loop enabled, through kit buffers
+* trim at mid-scale, loop enabled, through kit inverters as in the macro
 VHI    hi 0 {vddd}
-XB8    hi  0 0 vddd vddd t8    sky130_fd_sc_hd__buf_2
-XB7    0   0 0 vddd vddd t7    sky130_fd_sc_hd__buf_2
-XB6    0   0 0 vddd vddd t6    sky130_fd_sc_hd__buf_2
-XB5    0   0 0 vddd vddd t5    sky130_fd_sc_hd__buf_2
-XB4    0   0 0 vddd vddd t4    sky130_fd_sc_hd__buf_2
-XB3    0   0 0 vddd vddd t3    sky130_fd_sc_hd__buf_2
-XB2    0   0 0 vddd vddd t2    sky130_fd_sc_hd__buf_2
-XB1    0   0 0 vddd vddd t1    sky130_fd_sc_hd__buf_2
-XB0    0   0 0 vddd vddd t0    sky130_fd_sc_hd__buf_2
-XBC    0   0 0 vddd vddd cal   sky130_fd_sc_hd__buf_2
-XBD    hi  0 0 vddd vddd dacen sky130_fd_sc_hd__buf_2
+XB8    0   0 0 vddd vddd t8    sky130_fd_sc_hd__inv_1
+XB7    hi  0 0 vddd vddd t7    sky130_fd_sc_hd__inv_1
+XB6    hi  0 0 vddd vddd t6    sky130_fd_sc_hd__inv_1
+XB5    hi  0 0 vddd vddd t5    sky130_fd_sc_hd__inv_1
+XB4    hi  0 0 vddd vddd t4    sky130_fd_sc_hd__inv_1
+XB3    hi  0 0 vddd vddd t3    sky130_fd_sc_hd__inv_1
+XB2    hi  0 0 vddd vddd t2    sky130_fd_sc_hd__inv_1
+XB1    hi  0 0 vddd vddd t1    sky130_fd_sc_hd__inv_1
+XB0    hi  0 0 vddd vddd t0    sky130_fd_sc_hd__inv_1
+XBC    hi  0 0 vddd vddd cal   sky130_fd_sc_hd__inv_1
+XBD    0   0 0 vddd vddd dacen sky130_fd_sc_hd__inv_1
 
 Xdut we vref ibias clk pd cal dacen t8 t7 t6 t5 t4 t3 t2 t1 t0 bit vdda vddd 0 dogwood_core
 

@@ -39,10 +39,7 @@ XIPDN   PDB  PD  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0
 * A unit is two 15 um devices in series at 0.35 V of overdrive, which keeps the
 * units' noise well below the pairs'. The line carries about
 * 6 pF of gates, and the full micro-amp settles it within 5 us of power-up.
-XRT1   PT  NT  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail units
-XRT2   PT  NT  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRT3   PT  NT  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRT4   PT  NT  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRT    PT  NT  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4 $ four tail units, one mismatch draw of their sum
 XDTa   DM   PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=20 mult=20
 XDTb   PT   PT  DM   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=20 mult=20
 XCLPT  PT  PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -98,25 +95,16 @@ XS3N   FOLDN T3  U3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * One more unit is split by sixteen equal devices into eighths of itself: eight
 * for bit 2, four for bit 1, two for bit 0, one for the half step and one to VSS,
 * so the total stays constant. The split is exact at nominal, which keeps the
-* weights binary where a unit of LSB size would need a 240 um channel.
+* weights binary where a unit of LSB size would need a 240 um channel. As for
+* bits 8 to 3, each group of eighths is one device with m, its mismatch that
+* of its sum, which keeps eleven devices out of every transient.
 XUDa   MD  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XUDb   UD  PT  MD   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XV1    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak inversion, 8 um2 against mismatch
-XV2    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XV3    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XV4    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XV5    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XV6    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XV7    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XV8    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XV9    U1  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XV10   U1  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XV11   U1  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XV12   U1  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XV13   U0  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XV14   U0  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XV15   H   PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XV16   VSS PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XV2    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=8 mult=8 $ eight eighths, weak inversion, 8 um2 each against mismatch
+XV1    U1  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=4 mult=4 $ four eighths
+XV0    U0  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=2 mult=2 $ two eighths
+XVH    H   PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one eighth, the half step
+XVS    VSS PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one eighth to VSS, so the total stays constant
 XS2P   FOLDP T2B U2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS2N   FOLDN T2  U2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1P   FOLDP T1B U1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

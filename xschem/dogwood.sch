@@ -1,7 +1,9 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------------
 * dogwood.sch
-* Readout macro with sequencer and interface buffers
+* Readout macro with sequencer and interface inverters
+* The sequencer's outputs meet the analog blocks through kit inverters, the
+* smallest kit cell that gives them VDDD levels and edges (2 devices each).
 * ----------------------------------------------------------------------------
 }
 G {}
@@ -24,53 +26,53 @@ C {dogwood_core.sym} 300 -100 0 0 {name=xcore}
 C {lab_pin.sym} -500 -210 0 0 {name=l11 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} -500 -190 0 0 {name=l12 sig_type=std_logic lab=PD}
 C {lab_pin.sym} -500 -170 0 0 {name=l13 sig_type=std_logic lab=BIT}
-C {lab_pin.sym} -300 -210 0 1 {name=l14 sig_type=std_logic lab=t8_s}
-C {lab_pin.sym} -300 -190 0 1 {name=l15 sig_type=std_logic lab=t7_s}
-C {lab_pin.sym} -300 -170 0 1 {name=l16 sig_type=std_logic lab=t6_s}
-C {lab_pin.sym} -300 -150 0 1 {name=l17 sig_type=std_logic lab=t5_s}
-C {lab_pin.sym} -300 -130 0 1 {name=l18 sig_type=std_logic lab=t4_s}
-C {lab_pin.sym} -300 -110 0 1 {name=l19 sig_type=std_logic lab=t3_s}
-C {lab_pin.sym} -300 -90 0 1 {name=l20 sig_type=std_logic lab=t2_s}
-C {lab_pin.sym} -300 -70 0 1 {name=l21 sig_type=std_logic lab=t1_s}
-C {lab_pin.sym} -300 -50 0 1 {name=l22 sig_type=std_logic lab=t0_s}
-C {lab_pin.sym} -300 -30 0 1 {name=l23 sig_type=std_logic lab=cal_s}
-C {lab_pin.sym} -300 -10 0 1 {name=l24 sig_type=std_logic lab=dacen_s}
-C {lab_pin.sym} -300 10 0 1 {name=l25 sig_type=std_logic lab=ready_s}
-C {sky130_stdcells/buf_2.sym} -100 -290 0 0 {name=xbuf_t8 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -140 -290 0 0 {name=l26 sig_type=std_logic lab=t8_s}
+C {lab_pin.sym} -300 -210 0 1 {name=l14 sig_type=std_logic lab=t8_n}
+C {lab_pin.sym} -300 -190 0 1 {name=l15 sig_type=std_logic lab=t7_n}
+C {lab_pin.sym} -300 -170 0 1 {name=l16 sig_type=std_logic lab=t6_n}
+C {lab_pin.sym} -300 -150 0 1 {name=l17 sig_type=std_logic lab=t5_n}
+C {lab_pin.sym} -300 -130 0 1 {name=l18 sig_type=std_logic lab=t4_n}
+C {lab_pin.sym} -300 -110 0 1 {name=l19 sig_type=std_logic lab=t3_n}
+C {lab_pin.sym} -300 -90 0 1 {name=l20 sig_type=std_logic lab=t2_n}
+C {lab_pin.sym} -300 -70 0 1 {name=l21 sig_type=std_logic lab=t1_n}
+C {lab_pin.sym} -300 -50 0 1 {name=l22 sig_type=std_logic lab=t0_n}
+C {lab_pin.sym} -300 -30 0 1 {name=l23 sig_type=std_logic lab=cal_n}
+C {lab_pin.sym} -300 -10 0 1 {name=l24 sig_type=std_logic lab=dacen_n}
+C {lab_pin.sym} -300 10 0 1 {name=l25 sig_type=std_logic lab=ready_n}
+C {sky130_stdcells/inv_1.sym} -100 -290 0 0 {name=xinv_t8 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 -290 0 0 {name=l26 sig_type=std_logic lab=t8_n}
 C {lab_pin.sym} -60 -290 0 1 {name=l27 sig_type=std_logic lab=T8}
-C {sky130_stdcells/buf_2.sym} -100 -250 0 0 {name=xbuf_t7 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -140 -250 0 0 {name=l28 sig_type=std_logic lab=t7_s}
+C {sky130_stdcells/inv_1.sym} -100 -250 0 0 {name=xinv_t7 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 -250 0 0 {name=l28 sig_type=std_logic lab=t7_n}
 C {lab_pin.sym} -60 -250 0 1 {name=l29 sig_type=std_logic lab=T7}
-C {sky130_stdcells/buf_2.sym} -100 -210 0 0 {name=xbuf_t6 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -140 -210 0 0 {name=l30 sig_type=std_logic lab=t6_s}
+C {sky130_stdcells/inv_1.sym} -100 -210 0 0 {name=xinv_t6 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 -210 0 0 {name=l30 sig_type=std_logic lab=t6_n}
 C {lab_pin.sym} -60 -210 0 1 {name=l31 sig_type=std_logic lab=T6}
-C {sky130_stdcells/buf_2.sym} -100 -170 0 0 {name=xbuf_t5 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -140 -170 0 0 {name=l32 sig_type=std_logic lab=t5_s}
+C {sky130_stdcells/inv_1.sym} -100 -170 0 0 {name=xinv_t5 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 -170 0 0 {name=l32 sig_type=std_logic lab=t5_n}
 C {lab_pin.sym} -60 -170 0 1 {name=l33 sig_type=std_logic lab=T5}
-C {sky130_stdcells/buf_2.sym} -100 -130 0 0 {name=xbuf_t4 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -140 -130 0 0 {name=l34 sig_type=std_logic lab=t4_s}
+C {sky130_stdcells/inv_1.sym} -100 -130 0 0 {name=xinv_t4 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 -130 0 0 {name=l34 sig_type=std_logic lab=t4_n}
 C {lab_pin.sym} -60 -130 0 1 {name=l35 sig_type=std_logic lab=T4}
-C {sky130_stdcells/buf_2.sym} -100 -90 0 0 {name=xbuf_t3 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -140 -90 0 0 {name=l36 sig_type=std_logic lab=t3_s}
+C {sky130_stdcells/inv_1.sym} -100 -90 0 0 {name=xinv_t3 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 -90 0 0 {name=l36 sig_type=std_logic lab=t3_n}
 C {lab_pin.sym} -60 -90 0 1 {name=l37 sig_type=std_logic lab=T3}
-C {sky130_stdcells/buf_2.sym} -100 -50 0 0 {name=xbuf_t2 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -140 -50 0 0 {name=l38 sig_type=std_logic lab=t2_s}
+C {sky130_stdcells/inv_1.sym} -100 -50 0 0 {name=xinv_t2 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 -50 0 0 {name=l38 sig_type=std_logic lab=t2_n}
 C {lab_pin.sym} -60 -50 0 1 {name=l39 sig_type=std_logic lab=T2}
-C {sky130_stdcells/buf_2.sym} -100 -10 0 0 {name=xbuf_t1 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -140 -10 0 0 {name=l40 sig_type=std_logic lab=t1_s}
+C {sky130_stdcells/inv_1.sym} -100 -10 0 0 {name=xinv_t1 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 -10 0 0 {name=l40 sig_type=std_logic lab=t1_n}
 C {lab_pin.sym} -60 -10 0 1 {name=l41 sig_type=std_logic lab=T1}
-C {sky130_stdcells/buf_2.sym} -100 30 0 0 {name=xbuf_t0 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -140 30 0 0 {name=l42 sig_type=std_logic lab=t0_s}
+C {sky130_stdcells/inv_1.sym} -100 30 0 0 {name=xinv_t0 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 30 0 0 {name=l42 sig_type=std_logic lab=t0_n}
 C {lab_pin.sym} -60 30 0 1 {name=l43 sig_type=std_logic lab=T0}
-C {sky130_stdcells/buf_2.sym} -100 70 0 0 {name=xbuf_cal VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -140 70 0 0 {name=l44 sig_type=std_logic lab=cal_s}
+C {sky130_stdcells/inv_1.sym} -100 70 0 0 {name=xinv_cal VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 70 0 0 {name=l44 sig_type=std_logic lab=cal_n}
 C {lab_pin.sym} -60 70 0 1 {name=l45 sig_type=std_logic lab=CAL}
-C {sky130_stdcells/buf_2.sym} -100 110 0 0 {name=xbuf_dacen VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -140 110 0 0 {name=l46 sig_type=std_logic lab=dacen_s}
+C {sky130_stdcells/inv_1.sym} -100 110 0 0 {name=xinv_dacen VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 110 0 0 {name=l46 sig_type=std_logic lab=dacen_n}
 C {lab_pin.sym} -60 110 0 1 {name=l47 sig_type=std_logic lab=DACEN}
-C {sky130_stdcells/buf_2.sym} -100 150 0 0 {name=xbuf_ready VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -140 150 0 0 {name=l48 sig_type=std_logic lab=ready_s}
+C {sky130_stdcells/inv_1.sym} -100 150 0 0 {name=xinv_ready VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 150 0 0 {name=l48 sig_type=std_logic lab=ready_n}
 C {lab_pin.sym} -60 150 0 1 {name=l49 sig_type=std_logic lab=READY}
 C {lab_pin.sym} 400 -260 0 1 {name=l50 sig_type=std_logic lab=WE}
 C {lab_pin.sym} 400 -240 0 1 {name=l51 sig_type=std_logic lab=VREF}

@@ -2,6 +2,8 @@ v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------------
 * dogwood_seq.sym
 * Sequencer through d_cosim, with its bridges
+* The inverters stand for the sequencer's last gates, which drive the
+* complement of each output into a kit inverter.
 * ----------------------------------------------------------------------------
 }
 G {}
@@ -9,10 +11,23 @@ K {type=primitive
 format="@name\\\\_in [ @@CLK @@PD @@BIT ] [ seq_clk_d seq_pd_d seq_bit_d ] dogwood_seq_in
 @name [ seq_bit_d seq_pd_d seq_clk_d ]
 + [ seq_ready_d seq_dacen_d seq_cal_d seq_t8_d seq_t7_d seq_t6_d seq_t5_d seq_t4_d seq_t3_d seq_t2_d seq_t1_d seq_t0_d ] dogwood_seq
-@name\\\\_out [ seq_ready_d seq_dacen_d seq_cal_d seq_t8_d seq_t7_d seq_t6_d seq_t5_d seq_t4_d seq_t3_d seq_t2_d seq_t1_d seq_t0_d ]
+@name\\\\_nready seq_ready_d seq_ready_b dogwood_seq_not
+@name\\\\_ndacen seq_dacen_d seq_dacen_b dogwood_seq_not
+@name\\\\_ncal seq_cal_d seq_cal_b dogwood_seq_not
+@name\\\\_nt8 seq_t8_d seq_t8_b dogwood_seq_not
+@name\\\\_nt7 seq_t7_d seq_t7_b dogwood_seq_not
+@name\\\\_nt6 seq_t6_d seq_t6_b dogwood_seq_not
+@name\\\\_nt5 seq_t5_d seq_t5_b dogwood_seq_not
+@name\\\\_nt4 seq_t4_d seq_t4_b dogwood_seq_not
+@name\\\\_nt3 seq_t3_d seq_t3_b dogwood_seq_not
+@name\\\\_nt2 seq_t2_d seq_t2_b dogwood_seq_not
+@name\\\\_nt1 seq_t1_d seq_t1_b dogwood_seq_not
+@name\\\\_nt0 seq_t0_d seq_t0_b dogwood_seq_not
+@name\\\\_out [ seq_ready_b seq_dacen_b seq_cal_b seq_t8_b seq_t7_b seq_t6_b seq_t5_b seq_t4_b seq_t3_b seq_t2_b seq_t1_b seq_t0_b ]
 + [ @@READY @@DACEN @@CAL @@T8 @@T7 @@T6 @@T5 @@T4 @@T3 @@T2 @@T1 @@T0 ] dogwood_seq_out
 .model dogwood_seq     d_cosim    simulation=\\"ivlng\\" sim_args=[\\"$ROOT/build/rtl/dogwood_seq.vvp\\"] delay=1n
 .model dogwood_seq_in  adc_bridge in_low=\{vddd/2\} in_high=\{vddd/2\} rise_delay=0.1n fall_delay=0.1n
+.model dogwood_seq_not d_inverter rise_delay=1p fall_delay=1p
 .model dogwood_seq_out dac_bridge out_low=0 out_high=\{vddd\} out_undef=\{vddd/2\} t_rise=0.1n t_fall=0.1n"
 template="name=aseq"}
 V {}

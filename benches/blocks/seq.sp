@@ -29,28 +29,42 @@ rpd   pd_source pd 1k
 * ---------------------------------------------------------------- sequencer
 aseq_in  [clk pd bit] [clk_d pd_d bit_d] seq_in
 aseq     [bit_d pd_d clk_d] [ready_d dacen_d cal_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] seq
-aseq_out [ready_d dacen_d cal_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
-+        [ready_a dacen_a cal_a t8_a t7_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a] seq_out
+anot_ready ready_d ready_b seq_not
+anot_dacen dacen_d dacen_b seq_not
+anot_cal   cal_d cal_b seq_not
+anot_t8    t8_d t8_b seq_not
+anot_t7    t7_d t7_b seq_not
+anot_t6    t6_d t6_b seq_not
+anot_t5    t5_d t5_b seq_not
+anot_t4    t4_d t4_b seq_not
+anot_t3    t3_d t3_b seq_not
+anot_t2    t2_d t2_b seq_not
+anot_t1    t1_d t1_b seq_not
+anot_t0    t0_d t0_b seq_not
+aseq_out [ready_b dacen_b cal_b t8_b t7_b t6_b t5_b t4_b t3_b t2_b t1_b t0_b]
++        [ready_n dacen_n cal_n t8_n t7_n t6_n t5_n t4_n t3_n t2_n t1_n t0_n] seq_out
 
 * Keep the cosim delay at 1 ns. A shorter one makes d_cosim truncate the
 * step after a clock edge, and a rejected retry then runs Icarus backwards.
 .model seq     d_cosim    simulation="ivlng" sim_args=["$ROOT/build/rtl/dogwood_seq.vvp"] delay=1n
 .model seq_in  adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n
+.model seq_not d_inverter rise_delay=1p fall_delay=1p
 .model seq_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.1n t_fall=0.1n
 
-* Interface buffers
-xbuf_t8    t8_a    vss vss vddd vddd t8    sky130_fd_sc_hd__buf_2
-xbuf_t7    t7_a    vss vss vddd vddd t7    sky130_fd_sc_hd__buf_2
-xbuf_t6    t6_a    vss vss vddd vddd t6    sky130_fd_sc_hd__buf_2
-xbuf_t5    t5_a    vss vss vddd vddd t5    sky130_fd_sc_hd__buf_2
-xbuf_t4    t4_a    vss vss vddd vddd t4    sky130_fd_sc_hd__buf_2
-xbuf_t3    t3_a    vss vss vddd vddd t3    sky130_fd_sc_hd__buf_2
-xbuf_t2    t2_a    vss vss vddd vddd t2    sky130_fd_sc_hd__buf_2
-xbuf_t1    t1_a    vss vss vddd vddd t1    sky130_fd_sc_hd__buf_2
-xbuf_t0    t0_a    vss vss vddd vddd t0    sky130_fd_sc_hd__buf_2
-xbuf_cal   cal_a   vss vss vddd vddd cal   sky130_fd_sc_hd__buf_2
-xbuf_dacen dacen_a vss vss vddd vddd dacen sky130_fd_sc_hd__buf_2
-xbuf_ready ready_a vss vss vddd vddd ready sky130_fd_sc_hd__buf_2
+* Interface inverters, as in the macro: the sequencer's last gates give the
+* complement of each output, and a kit inverter drives the analog side.
+xinv_t8    t8_n    vss vss vddd vddd t8    sky130_fd_sc_hd__inv_1
+xinv_t7    t7_n    vss vss vddd vddd t7    sky130_fd_sc_hd__inv_1
+xinv_t6    t6_n    vss vss vddd vddd t6    sky130_fd_sc_hd__inv_1
+xinv_t5    t5_n    vss vss vddd vddd t5    sky130_fd_sc_hd__inv_1
+xinv_t4    t4_n    vss vss vddd vddd t4    sky130_fd_sc_hd__inv_1
+xinv_t3    t3_n    vss vss vddd vddd t3    sky130_fd_sc_hd__inv_1
+xinv_t2    t2_n    vss vss vddd vddd t2    sky130_fd_sc_hd__inv_1
+xinv_t1    t1_n    vss vss vddd vddd t1    sky130_fd_sc_hd__inv_1
+xinv_t0    t0_n    vss vss vddd vddd t0    sky130_fd_sc_hd__inv_1
+xinv_cal   cal_n   vss vss vddd vddd cal   sky130_fd_sc_hd__inv_1
+xinv_dacen dacen_n vss vss vddd vddd dacen sky130_fd_sc_hd__inv_1
+xinv_ready ready_n vss vss vddd vddd ready sky130_fd_sc_hd__inv_1
 
 * Loads, wire estimates
 ct8    t8    0 2f
