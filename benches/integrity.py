@@ -123,20 +123,22 @@ def misses(causes, responses, end, latency=LATENCY, early=EARLY):
     counts as a miss. The last cause may lack its response
     while it is younger than the latency at the end of the record (an edge in
     flight)."""
-    causes = sorted(cause - early for cause in causes)
+    causes = sorted(causes)
     responses = sorted(responses)
     if not causes:
         return len(responses)
-    count = bisect.bisect_left(responses, causes[0])
+    opens = [cause - early for cause in causes]
+    # responses before the first window
+    count = bisect.bisect_left(responses, opens[0])
     for index, cause in enumerate(causes):
-        stop = causes[index + 1] if index + 1 < len(causes) else math.inf
-        deadline = min(cause + early + latency, stop)
-        first = bisect.bisect_left(responses, cause)
-        middle = bisect.bisect_left(responses, deadline)
+        stop = opens[index + 1] if index + 1 < len(opens) else math.inf
+        due = min(cause + latency, stop)
+        first = bisect.bisect_left(responses, opens[index])
+        middle = bisect.bisect_left(responses, due)
         last = bisect.bisect_left(responses, stop)
         inside, outside = middle - first, last - middle
-        if inside == 0 and outside == 0 and stop == math.inf and end < cause + early + latency:
-            continue
+        if inside == 0 and outside == 0 and stop == math.inf and end < cause + latency:
+            continue  # the last edge, still in flight at the end of the record
         count += abs(inside - 1) + outside
     return count
 

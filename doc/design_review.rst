@@ -139,12 +139,15 @@ The table lists every finding, serious ones first.
      - Event view of the FDC in the whole-macro testbenches, KLU, the default
        tolerance with a largest step of 20 ns (device bypass was dropped: it
        failed the tolerance comparison, design notes 3.11), a lean
-       netlist, a 9-bit trim that leaves no slew after READY, and the offset
-       references measured after one calibration.
+       netlist (kit inverters at the sequencer's outputs, merged trim
+       groups, 358 transistors), 0.2 ns clock edges, a 9-bit trim that
+       leaves no slew after READY, and the offset references measured after
+       one calibration.
      - The CPU a clock, its attribution and the attempts in the design notes
-       (3.6 to 3.8); ``.ci/run`` prints its wall and CPU time. The target of
-       0.5 s a clock is not reached, so ``psrr`` and ``power`` run through
-       make.
+       (3.6 to 3.8, 3.13); ``.ci/run`` prints its wall and CPU time. The
+       target of 0.5 s a clock is not reached under CI's load (0.47 s with
+       three runs side by side, 0.66 s with eight, on a 362-clock slice), so
+       ``convert``, ``psrr`` and ``power`` run through make.
    * - R2
      - serious
      - The transconductor's input noise gives about 118 pA of electrode current

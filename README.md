@@ -76,7 +76,7 @@ every failed item is on the pending list.
 |-------------|--------------|
 | `make`      | builds the xschem netlists and the sequencer, then converts -10, 0 and +10 nA at the typical corner and VREF 0.85 V and prints the converted current against the input (the +10 nA run took 5,492 CPU s, 2.4 s a clock, beside a `.ci/run`, the three inputs side by side) |
 | `make test` | runs the measurement tests and the block testbenches at the typical corner (the transistor FDC's only under its row in `signoff run`) |
-| `make long` | the runs kept out of CI: `tolerance`, `loop-tr`, `offset-seeds`, `psrr` and `power`, each also a target of its own |
+| `make long` | the runs kept out of CI: `convert` (every point of the convert rows, 15 runs), `tolerance`, `loop-tr`, `offset-seeds`, `psrr` and `power`, each also a target of its own |
 | `make crossings` | each block's shortest testbench at the four crossed corners of `benches/crossings.toml` |
 | `make fdc-delays` | rewrites the corner delays of the event-driven FDC (`cells/dogwood_fdc_event.spice`) from the kit's Liberty |
 | `bash .ci/run` | installs what CI needs, builds, runs `make test` and then `signoff run` on every configuration |
