@@ -115,47 +115,71 @@ Kg over six segments of 0.29 MHz to 2.82 MHz is 6.25 GHz/V to 7.58 GHz/V
 ================
 
 The rows below come from ``signoff run signoff/dogwood.toml`` in the
-``.ci/run`` of commit 0accc4a (worst of tt, slow and fast, and of the
-mismatch seeds where a row takes them). They are schematic figures. That run
-still set device bypass in the whole-macro testbenches; the offset figures
-are the ones it affects least, since the offset testbench drives the
-electrode through its 10 kOhm without the double-layer capacitance (design
-notes 3.11).
+``.ci/run`` of commit 3122402 on a clean clone with an empty HOME (worst of
+tt, slow and fast, and of the mismatch seeds where a row takes them). They
+are schematic figures, with no device bypass in any whole-macro testbench.
 
 ================================  ===========  ===========  =======
 Row                               Value        Limit        Status
 ================================  ===========  ===========  =======
+converted minus input, tt,        0.025 nA     0.5 nA       met
+0.85 V, -10/0/+10 nA
+converted minus input, +/-10 nA,  0.125 nA     0.5 nA       met
+0.6 V and 1.1 V, every corner
+wake-up, PD release to READY      35.25 us     60 us        met
+ripple on WE, full scale          2.26 mV      2 mV         missed
+wait after the sensor step        5.51 tau     5 tau        met
 offset after calibration          0.41 mV      8 mV         met
-offset, trim at mid-scale         2.14 mV      reported
+offset, trim at mid-scale         4.04 mV      reported
 start-up time                     4.4 us       5 us         met
 self-bias phase margin            85 deg       45 deg       met
 power-down VDDA current           2.8 nA       100 nA       met
 trim search residual              0.48 step    0.5 step     met
 trim step near +/-60 mV           0.46 mV      0.5 mV       met
 electrode 2nd harmonic            2.5 uV       7.1 uV       met
-quantiser gain                    6.25-7.58    5.5 to 8     met
+quantiser gain                    6.28-7.56    5.5 to 8     met
                                   GHz/V
 transconductor gain               209-229 V/V  205 to 235   met
 electrode current noise, 1 kHz    6.1 pA       8.4 pA       met
 DAC ratio error                   0.55 %       1 %          met
 FDC views, count difference       1            1            met
+integrity counts, every run       0            0            met
 ================================  ===========  ===========  =======
 
-The conversion rows run through ``make`` (the convert testbench from
-``benches/long.toml``) and are not signed off; ``signoff/pending`` lists them
-with their figures. The table below gives the three runs of ``make`` at tt and
-VREF 0.85 V, without device bypass and with the wait of design note 3.12.
+The table below gives each convert run of that CI run: the 480-clock mean
+converted current minus the input less its leak through Rct, the loop's own
+time constant after the sensor step and the number of them in the wait, and
+the peak-to-peak ripple on WE and on the double-layer node over the window.
+Every run woke in 35.25 us and counted no integrity miss.
 
-===========================  ==============  ==============  ===========  ==========
-Figure                       -10 nA          0 nA            +10 nA       Limit
-===========================  ==============  ==============  ===========  ==========
-converted minus input        not finished    not finished    0.025 nA     0.5 nA
-loop time constant                                           31.1 us
-wait after the step                                          5.95 tau     5 tau
-ripple on WE                                                 0.74 mV      2 mV
-wake-up, PD to READY                                         35.25 us     60 us
-closed-loop offset                                           -0.17 mV
-===========================  ==============  ==============  ===========  ==========
+======  =======  ======  ========  =======  =====  ========  =======  =========
+Corner  VREF     Input   Error     Tau      Wait   WE pp     DL pp    CPU
+======  =======  ======  ========  =======  =====  ========  =======  =========
+tt      0.85 V   -10 nA  0.025 nA  25.0 us  7.40   0.67 mV   4.1 uV   1,714 s
+tt      0.85 V   0 nA    0.024 nA                  0.80 mV   3.8 uV   1,572 s
+tt      0.85 V   +10 nA  0.025 nA  31.1 us  5.95   0.66 mV   4.6 uV   877 s
+tt      0.6 V    -10 nA  0.000 nA  25.8 us  7.16   0.36 mV   4.2 uV   1,752 s
+tt      0.6 V    +10 nA  0.050 nA  30.7 us  6.02   0.35 mV   4.5 uV   873 s
+tt      1.1 V    -10 nA  0.050 nA  24.6 us  7.53   2.26 mV   4.1 uV   2,106 s
+tt      1.1 V    +10 nA  0.000 nA  29.7 us  6.23   2.23 mV   4.4 uV   1,114 s
+slow    0.6 V    -10 nA  0.025 nA  27.7 us  6.69   0.37 mV   4.5 uV   1,561 s
+slow    0.6 V    +10 nA  0.100 nA  31.4 us  5.90   0.40 mV   4.3 uV   856 s
+slow    1.1 V    -10 nA  0.000 nA  27.2 us  6.79   1.68 mV   4.1 uV   1,883 s
+slow    1.1 V    +10 nA  0.050 nA  33.6 us  5.51   1.72 mV   4.9 uV   1,133 s
+fast    0.6 V    -10 nA  0.050 nA  25.1 us  7.37   0.40 mV   4.3 uV   2,012 s
+fast    0.6 V    +10 nA  0.000 nA  31.9 us  5.80   0.39 mV   4.5 uV   1,109 s
+fast    1.1 V    -10 nA  0.125 nA  24.2 us  7.64   1.45 mV   4.1 uV   2,000 s
+fast    1.1 V    +10 nA  0.000 nA  32.8 us  5.65   1.46 mV   4.6 uV   1,095 s
+======  =======  ======  ========  =======  =====  ========  =======  =========
 
-The runs at -10 nA and 0 nA had not finished when this table was written
-(more than 63 CPU minutes each, beside a ``.ci/run``).
+The window of 480 clocks resolves 0.05 nA of converted current (one bit in
+480 of 24 nA), so errors of 0.000 nA to 0.125 nA are within three bits of
+the input. The ripple on WE misses 2 mV only at VREF 1.1 V and tt, where the
+double-layer node moves a thousandth of it; design note 3.14 gives what is
+known of its cause. The CPU column is each run's analysis time with the
+other runs of CI beside it.
+
+Active power at 0 nA and tt, with the FDC as kit-cell transistors, is
+34.7 uW (33.4 uW from VDDA, 1.3 uW from VDDD) against 60 uW, from the power
+testbench run through ``make power`` at commit 3122402; it does not run in
+CI (design notes 3.8).

@@ -146,8 +146,8 @@ The table lists every finding, serious ones first.
      - The CPU a clock, its attribution and the attempts in the design notes
        (3.6 to 3.8, 3.13); ``.ci/run`` prints its wall and CPU time. The
        target of 0.5 s a clock is not reached under CI's load (0.47 s with
-       three runs side by side, 0.66 s with eight, on a 362-clock slice), so
-       ``convert``, ``psrr`` and ``power`` run through make.
+       three runs side by side, 0.66 s with eight, on a 362-clock slice):
+       ``convert`` runs in CI, and ``psrr`` and ``power`` through make.
    * - R2
      - serious
      - The transconductor's input noise gives about 118 pA of electrode current
@@ -167,7 +167,8 @@ The table lists every finding, serious ones first.
        2.82 MHz; drift printed beside each error.
      - ``convert`` and ``psrr`` print ``drift_na``; ``convert`` measures its
        own time constant and the project row ``convert_wait`` holds the wait
-       to at least five of them; the rows ``quantiser_gain_min`` and
+       to at least five of them (5.51 to 7.64 in the CI run of commit
+       3122402); the rows ``quantiser_gain_min`` and
        ``quantiser_gain_max``.
    * - R4
      - serious
@@ -183,7 +184,8 @@ The table lists every finding, serious ones first.
        shortened convert testbench, in which device bypass failed the
        comparison by 0.9 nA and 1.6 mV (design notes 3.11);
        ``make power`` for the locked row ``power``, which is pending for
-       its cost in CI (design notes 3.8).
+       its cost in CI (design notes 3.8). In the CI run of commit 3122402
+       every convert, offset and untrimmed run counted no miss.
    * - R5
      - serious
      - A flicker spectrum falling as f^-0.84 makes 1.4 uV/rtHz at 1 Hz worth
@@ -197,10 +199,12 @@ The table lists every finding, serious ones first.
        corners or extraction can push past 2 mV.
      - Spikes on WE budgeted at 1 mV at every corner.
      - ``convert`` prints the double-layer ripple beside the WE ripple at
-       every corner and both ends of VREF (row ``ripple``). The 2 mV to
-       3 mV of the CI run with device bypass came from the solver; shortened
-       scratch runs without it gave 0.64 mV to 0.77 mV at tt (design notes
-       3.11).
+       every corner and both ends of VREF (row ``ripple``). In the CI run of
+       commit 3122402, without device bypass, WE moved 0.35 mV to 0.80 mV at
+       0.6 V and 0.85 V and up to 2.26 mV at 1.1 V (tt), the row's miss,
+       while the double-layer node moved under 5 uV; a scratch run traced the
+       peaks to the WE switch's break edge, which is fastest at 1.1 V
+       (design notes 3.14). The fix is not taken yet and the row is pending.
    * - R7
      - moderate
      - A fixed count of clocks to READY passes the wake-up row even when the

@@ -29,39 +29,39 @@ BIT. It depends on the DAC and sink currents alone.
 ## Results
 
 The table below gives schematic figures (no layout is extracted yet), each
-with the run that made it. "CI run" is one `.ci/run` on a clean clone with an
-empty HOME on 8 cores, whose `signoff run signoff/dogwood.toml` ran every
-corner (tt, slow, fast) and reports the worst. The specification's limits are
-in `signoff/dogwood.limits.toml`; what is not met yet is listed in
-`signoff/pending`.
+with the run that made it. "CI run" is the `.ci/run` of commit 3122402 on a
+clean clone with an empty HOME on 8 cores, whose `signoff run
+signoff/dogwood.toml` ran every corner (tt, slow, fast) and reports the
+worst, with no device bypass in any whole-macro testbench. The
+specification's limits are in `signoff/dogwood.limits.toml`; what is not met
+yet is listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| converted current minus input, tt, 0.85 V, -10/0/+10 nA | +10 nA: 0.025 nA (met); -10 and 0 nA: not finished | 0.5 nA | `make` (design notes 3.11, 3.12) |
-| converted current minus input, +/-10 nA, VREF 0.6 V and 1.1 V, worst | 1.30 nA (missed, with device bypass) | 0.5 nA | CI run, `convert` (design notes 3.9) |
+| converted current minus input, tt, 0.85 V, -10/0/+10 nA | 0.025 / 0.024 / 0.025 nA | 0.5 nA | CI run, `convert` |
+| converted current minus input, +/-10 nA, VREF 0.6 V and 1.1 V, every corner, worst | 0.125 nA (fast, 1.1 V, -10 nA) | 0.5 nA | CI run, `convert` |
 | wake-up, PD release to READY, worst | 35.25 us | 60 us | CI run, `convert` |
-| electrode ripple on WE, tt, 0.85 V | 0.74 mV at +10 nA | 2 mV | `make` |
-| electrode ripple on WE, every corner, worst | 3.18 mV (missed, with device bypass) | 2 mV | CI run, `convert` |
+| wait after the sensor step, in the run's own time constants, least | 5.51 (slow, 1.1 V, +10 nA) | 5 | CI run, `convert` |
+| electrode ripple on WE, full scale, worst | 2.26 mV (missed: tt, 1.1 V; 1.72 mV at slow, 1.46 mV at fast, at most 0.80 mV at 0.6 V and 0.85 V) | 2 mV | CI run, `convert` (design notes 3.14) |
 | offset after calibration, three VREF, worst of 3 seeds | 0.41 mV | 8 mV (4 mV stretch) | CI run, `offset` |
-| offset with the trim at mid-scale, worst of 3 seeds | 2.14 mV | reported | CI run, `untrimmed` |
-| offset sigma of each input pair alone, tt, 10 seeds | 0.36 / 1.08 mV | 1.5 mV | CI run, `gm_block` |
-| active power at 0 nA, tt, FDC as transistors | 34.8 uW | 60 uW | `make power`, oscillator before design note 5.7 |
-| start-up of the transconductor, worst corner | 4.0 us | 5 us | CI run |
+| offset with the trim at mid-scale, worst of 3 seeds | 4.04 mV | reported | CI run, `untrimmed` |
+| offset sigma of each input pair alone, tt, 10 seeds | 0.33 / 1.10 mV | 1.5 mV | CI run, `gm_block` |
+| active power at 0 nA, tt, FDC as transistors | 34.7 uW (met) | 60 uW | `make power` at commit 3122402 (design notes 3.8) |
+| start-up of the transconductor, worst corner | 4.4 us | 5 us | CI run |
 | phase margin of the self-bias loop, worst corner | 85 deg | 45 deg min | CI run |
 | power-down VDDA current, fast, 70 C | 2.8 nA | 100 nA | CI run |
 | transconductor electrode noise in 1 kHz, worst | 6.1 pA | 8.4 pA | CI run, `gm_block` |
-| quantiser gain at WE, 0.29 to 2.82 MHz, every corner | 6.25 to 7.58 GHz/V | 5.5 to 8 GHz/V | `curvature_block` (design notes 5.8) |
+| quantiser gain at WE, 0.29 to 2.82 MHz, every corner | 6.28 to 7.56 GHz/V | 5.5 to 8 GHz/V | CI run, `curvature_block` |
 | trim step near +/-60 mV, worst | 0.46 mV | 0.5 mV | CI run, `trim_block` |
 | DAC ratio error, worst | 0.55 % | 1 % | CI run, `dac_block` |
+| supply rejection, SNDR, model agreement | not run | | `psrr` through `make`; model not built |
 
-The CI run's conversion figures were made with device bypass, which does not
-conserve the charge at WE: the transconductor's input appeared to carry
-0.65 nA and the loop balanced it (design notes 3.11). No testbench sets it
-now. The loop's time constant includes the electrode's own Rs Cdl (10 us),
-so the wait after the sensor step is 5 x 37 us (design notes 3.12). The
-convert runs cost 1 s to 2 s of CPU a clock under load, so the 15 of them
-run through `make` and not in CI (design notes 3.8); the corners and the ends
-of the sweep have not been run again without bypass.
+Every convert, offset and untrimmed run of the CI run counted one comparator
+firing and one FDC toggle for each oscillator edge. The 15 convert runs
+(about 2,250 clocks each) cost 856 s to 2,106 s of CPU each beside the rest
+of CI; the supply testbench (6 runs of about 3,840 clocks) and the power
+testbench (the FDC as transistors at the tight setting) run through `make`,
+as CI cannot hold them as well (design notes 3.13, 4).
 
 ## Set-up and use
 
@@ -74,7 +74,7 @@ every failed item is on the pending list.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | builds the xschem netlists and the sequencer, then converts -10, 0 and +10 nA at the typical corner and VREF 0.85 V and prints the converted current against the input (the +10 nA run took 5,492 CPU s, 2.4 s a clock, beside a `.ci/run`, the three inputs side by side) |
+| `make`      | builds the xschem netlists and the sequencer, then converts -10, 0 and +10 nA at the typical corner and VREF 0.85 V and prints the converted current against the input (in the CI run the same three runs took 877 s to 1,714 s of CPU each, beside the rest of CI) |
 | `make test` | runs the measurement tests and the block testbenches at the typical corner (the transistor FDC's only under its row in `signoff run`) |
 | `make long` | the runs kept out of CI: `convert` (every point of the convert rows, 15 runs), `tolerance`, `loop-tr`, `offset-seeds`, `psrr` and `power`, each also a target of its own |
 | `make crossings` | each block's shortest testbench at the four crossed corners of `benches/crossings.toml` |
@@ -82,13 +82,12 @@ every failed item is on the pending list.
 | `bash .ci/run` | installs what CI needs, builds, runs `make test` and then `signoff run` on every configuration |
 
 `make` installs pytest when it is missing, so both commands work on a fresh
-machine of this kind. "CI run" in the table is the `.ci/run` of commit
-0accc4a, with the convert runs still in CI and device bypass set, which took
-8,717 s on 8 cores and ended in `SIGNOFF FAIL` on the rows now listed in
-`signoff/pending`. The `.ci/run` of commit 934d761 (no device bypass, convert
-runs in `make`) ended in `SIGNOFF OPEN` with every failed item pending and
-took 5,834 s of wall time and 585 CPU minutes, with the three `make` convert
-runs sharing the 8 cores for all of it (design notes 3.8, 3.11).
+machine of this kind. The `.ci/run` of commit 3122402, which made the CI run
+figures above, took 4,833 s of wall time and 584 CPU minutes on 8 cores, with
+a 1,030-clock scratch run and the `make power` run beside it at lower
+priority, and ended in `SIGNOFF FAIL` on the ripple row alone, now listed in
+`signoff/pending` (design notes 3.14, 4). A machine with 2 cores cannot hold
+the 15 convert runs in CI's time.
 
 ## Layout of the repository
 
