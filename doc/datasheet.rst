@@ -64,7 +64,10 @@ The table below gives the block figures at the typical corner (tt, 1.8 V,
 ``.ci/run`` of commit 0accc4a (``signoff run signoff/dogwood.toml``, every
 corner), the oscillator and sequencer figures from ``signoff sim
 signoff/dogwood.toml osc_block seq_block --corner tt`` on the same circuits.
-Offset sigmas are over the 10 mismatch seeds of ``gm_block``. The curvature
+Offset sigmas are over the 10 mismatch seeds of ``gm_block`` in the
+``.ci/run`` of commit 3122402, after the trim array's parallel groups became
+single devices with ``m`` (design notes 3.13), which changed their draws; the
+trim figures at tt did not move (``trim_block`` at tt on that netlist). The curvature
 and quantiser gain are given at VREF 0.6 V and 1.1 V.
 
 ==============================  ==============  ============  ================
@@ -78,8 +81,8 @@ input noise at 1 kHz            47 nV/rtHz                    gm_block
 electrode current noise, 1 kHz  5.9 pA          8.4 pA        gm_block
 capacitance on WE               1.9 pF                        gm_block
 nMOS share of gm, VREF 1.1 V    0.65                          gm_block
-offset sigma, nMOS pair alone   0.36 mV         1.5 mV        gm_block
-offset sigma, pMOS pair alone   1.08 mV         1.5 mV        gm_block
+offset sigma, nMOS pair alone   0.33 mV         1.5 mV        gm_block
+offset sigma, pMOS pair alone   1.10 mV         1.5 mV        gm_block
 transconductor supply current   5.87 uA         10 uA         gm_block
 trim array supply current       4.72 uA         6 uA          gm_block
 trim step at mid-scale          0.32 mV         0.4 mV        trim_block
