@@ -202,9 +202,10 @@ The table lists every finding, serious ones first.
        every corner and both ends of VREF (row ``ripple``). In the CI run of
        commit 3122402, without device bypass, WE moved 0.35 mV to 0.80 mV at
        0.6 V and 0.85 V and up to 2.26 mV at 1.1 V (tt), the row's miss,
-       while the double-layer node moved under 5 uV; a scratch run traced the
-       peaks to the WE switch's break edge, which is fastest at 1.1 V
-       (design notes 3.14). The fix is not taken yet and the row is pending.
+       while the double-layer node moved under 5 uV; a scratch run timed the
+       peaks at the WE switch's break edge, which is fastest at 1.1 V, but the
+       driver and DAC alone give 0.33 mV there (design notes 3.14). The fix
+       is not taken yet and the row is pending.
    * - R7
      - moderate
      - A fixed count of clocks to READY passes the wake-up row even when the
