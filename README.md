@@ -86,8 +86,10 @@ machine of this kind. The `.ci/run` of commit 3122402, which made the CI run
 figures above, took 4,833 s of wall time and 584 CPU minutes on 8 cores, with
 a 1,030-clock scratch run and the `make power` run beside it at lower
 priority, and ended in `SIGNOFF FAIL` on the ripple row alone, now listed in
-`signoff/pending` (design notes 3.14, 4). A machine with 2 cores cannot hold
-the 15 convert runs in CI's time.
+`signoff/pending` (design notes 3.14, 4). The `.ci/run` of commit 2541337,
+with that row pending and nothing else on the machine, ended in
+`SIGNOFF OPEN` after 4,481 s of wall time and 561 CPU minutes, with the same
+figures. A machine with 2 cores cannot hold the 15 convert runs in CI's time.
 
 ## Layout of the repository
 
