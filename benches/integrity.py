@@ -12,6 +12,10 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import command  # noqa: E402
+
 # node (last part of its path) and the supply that it swings to
 NODES = {"clock": "vdda", "osc": "vdda", "tog_rise": "vddd", "tog_fall": "vddd"}
 
@@ -37,43 +41,23 @@ class IntegrityError(Exception):
 
 # ------------------------------------------------------------------ input
 
-def read_record(path):
-    """Time and the four nodes' columns of a wrdata file, by node name."""
+def read_record(path, wanted=tuple(NODES)):
+    """Time and the wanted nodes' columns of a wrdata file, by node name."""
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise IntegrityError(f"cannot read {path}: {error}")
-    if len(lines) < 3:
-        raise IntegrityError(f"{path}: {max(len(lines) - 1, 0)} rows")
-    header = lines[0]
-    if header[0] != "time":
-        raise IntegrityError(f"{path}: no header line starting with time")
-    columns = {}
-    for position, name in enumerate(header[1:], 1):
+        columns = command.read_wrdata(path)
+    except command.BenchError as error:
+        raise IntegrityError(str(error))
+    found = {}
+    for name in list(columns)[1:]:
         leaf = re.sub(r"^v\((.*)\)$", r"\1", name).split(".")[-1]
-        if leaf in NODES:
-            if leaf in columns:
+        if leaf in wanted:
+            if leaf in found:
                 raise IntegrityError(f"{path}: two columns for {leaf}")
-            columns[leaf] = position
-    missing = [node for node in NODES if node not in columns]
+            found[leaf] = columns[name]
+    missing = [node for node in wanted if node not in found]
     if missing:
         raise IntegrityError(f"{path}: no column for {', '.join(missing)}")
-    table = []
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(header):
-            raise IntegrityError(f"{path}:{number}: {len(fields)} columns, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise IntegrityError(f"{path}:{number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise IntegrityError(f"{path}:{number}: not finite")
-        if table and values[0] < table[-1][0]:
-            raise IntegrityError(f"{path}:{number}: time goes back")
-        table.append(values)
-    times = [row[0] for row in table]
-    return times, {node: [row[position] for row in table] for node, position in columns.items()}
+    return columns["time"], found
 
 
 # ------------------------------------------------------------------ counts
@@ -143,22 +127,29 @@ def misses(causes, responses, end, latency=LATENCY, early=EARLY):
     return count
 
 
-def integrity(times, nodes, vdda, vddd, latency=LATENCY):
-    supplies = {"vdda": vdda, "vddd": vddd}
-    found = {node: edges(times, nodes[node], supplies[supply]) for node, supply in NODES.items()}
-    end = times[-1]
-    firings = found["clock"][0]
-    osc_rising, osc_falling = found["osc"]
-    toggles_rise = sorted(found["tog_rise"][0] + found["tog_rise"][1])
-    toggles_fall = sorted(found["tog_fall"][0] + found["tog_fall"][1])
+def comparator(times, nodes, vdda, latency=LATENCY):
+    """Comparator firings against oscillator toggles."""
+    firings = edges(times, nodes["clock"], vdda)[0]
+    osc_rising, osc_falling = edges(times, nodes["osc"], vdda)
     return {
         "comparator_firings": len(firings),
         "osc_edges": len(osc_rising) + len(osc_falling),
-        "fdc_toggles": len(toggles_rise) + len(toggles_fall),
-        "comparator_miss": misses(firings, osc_rising + osc_falling, end, latency),
-        "fdc_miss": (misses(osc_rising, toggles_rise, end, latency)
-                     + misses(osc_falling, toggles_fall, end, latency)),
+        "comparator_miss": misses(firings, osc_rising + osc_falling, times[-1], latency),
     }
+
+
+def integrity(times, nodes, vdda, vddd, latency=LATENCY):
+    figures = comparator(times, nodes, vdda, latency)
+    end = times[-1]
+    osc_rising, osc_falling = edges(times, nodes["osc"], vdda)
+    tog_rise = edges(times, nodes["tog_rise"], vddd)
+    tog_fall = edges(times, nodes["tog_fall"], vddd)
+    toggles_rise = sorted(tog_rise[0] + tog_rise[1])
+    toggles_fall = sorted(tog_fall[0] + tog_fall[1])
+    figures["fdc_toggles"] = len(toggles_rise) + len(toggles_fall)
+    figures["fdc_miss"] = (misses(osc_rising, toggles_rise, end, latency)
+                           + misses(osc_falling, toggles_fall, end, latency))
+    return figures
 
 
 # ------------------------------------------------------------------ command
@@ -182,6 +173,8 @@ def main(arguments):
     parser.add_argument("record", nargs="?", help="wrdata file (default: integrity.txt in $SIGNOFF_DIR)")
     parser.add_argument("--vdda", help="analog supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--vddd", help="digital supply (default: $SIGNOFF_VDDD)")
+    parser.add_argument("--comparator-only", action="store_true",
+                        help="a record of the oscillator alone, without the FDC's toggles")
     options = parser.parse_args(arguments)
     try:
         path = options.record
@@ -191,9 +184,13 @@ def main(arguments):
                 raise IntegrityError("no record given and SIGNOFF_DIR is not set")
             path = os.path.join(folder, "integrity.txt")
         vdda = _supply(options.vdda, "SIGNOFF_VDD")
-        vddd = _supply(options.vddd, "SIGNOFF_VDDD")
-        times, nodes = read_record(path)
-        figures = integrity(times, nodes, vdda, vddd)
+        if options.comparator_only:
+            times, nodes = read_record(path, ("clock", "osc"))
+            figures = comparator(times, nodes, vdda)
+        else:
+            vddd = _supply(options.vddd, "SIGNOFF_VDDD")
+            times, nodes = read_record(path)
+            figures = integrity(times, nodes, vdda, vddd)
     except IntegrityError as error:
         print(f"integrity.py: {error}", file=sys.stderr)
         return 1

@@ -299,3 +299,35 @@ def test_garbled_file_fails(tmp_path, damage):
     result = run_script(str(path), "--vdda", "1.8", "--vddd", "1.8")
     assert result.returncode != 0
     assert "fdc_miss" not in result.stdout
+
+
+# ------------------------------------------------------------------ oscillator alone
+
+def write_oscillator(path, times, nodes, names=("v(xosc.clock)", "v(osc)")):
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(names) + "\n")
+        for index, time in enumerate(times):
+            handle.write(f" {time:.8e} {nodes['clock'][index]:.8e} {nodes['osc'][index]:.8e}\n")
+
+
+def test_comparator_only_counts_a_record_without_toggles(tmp_path):
+    path = tmp_path / "integrity.txt"
+    write_oscillator(path, *run(drop_osc={4}))
+    result = run_script(str(path), "--vdda", str(VDDA), "--comparator-only")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert figures["comparator_firings"] == 12
+    assert figures["comparator_miss"] == 1
+    assert "fdc_miss" not in figures
+
+
+def test_full_count_of_a_record_without_toggles_fails(tmp_path):
+    path = tmp_path / "integrity.txt"
+    write_oscillator(path, *run())
+    assert run_script(str(path), "--vdda", "1.8", "--vddd", "1.8").returncode != 0
+
+
+def test_comparator_only_needs_the_oscillator(tmp_path):
+    path = tmp_path / "integrity.txt"
+    write_oscillator(path, *run(), names=("v(xosc.clock)", "v(other)"))
+    assert run_script(str(path), "--vdda", "1.8", "--comparator-only").returncode != 0
