@@ -10,7 +10,8 @@ JOBS        ?= $(shell nproc)
 
 LEVELS      := build/xschem/dogwood_core.spice build/xschem/dogwood.spice
 TRANSISTOR  := build/xschem/dogwood_tr.spice
-LOOP_TR     := build/benches/convert_tr.sp
+SPLIT       := build/xschem/dogwood_split.spice
+SLICES      := build/benches/slice_event.sp build/benches/slice_tr.sp
 CROSSINGS   := benches/crossings.toml
 CROSSED     := slow_cold_high fast_hot_low slow_passives_low fast_passives_high
 CROSS_BENCHES := gm_block trim_block osc_block dac_block fdc_block seq_block curvature_block startup stability powerdown
@@ -18,11 +19,11 @@ SEQUENCER   := build/rtl/dogwood_seq.vvp
 BLOCKS      := gm_block trim_block osc_block dac_block seq_block
 INPUTS      := -10 0 10
 
-.PHONY: all build main long convert tolerance loop-tr offset-seeds psrr power crossings test clean setup fdc-delays
+.PHONY: all build main long convert tolerance loop-tr offset-seeds loop power crossings test clean setup fdc-delays
 
 all: main
 
-build: $(LEVELS) $(TRANSISTOR) $(LOOP_TR) $(SEQUENCER)
+build: $(LEVELS) $(TRANSISTOR) $(SPLIT) $(SLICES) $(SEQUENCER)
 
 # ---------------------------------------------------------------- tools
 setup:
@@ -55,14 +56,33 @@ $(TRANSISTOR): build/xschem/dogwood.spice
 	grep -q '^xfdc .* dogwood_fdc$$' $@
 	! grep -q 'dogwood_fdc_event' $@
 
+# ---------------------------------------------------------------- FDC on a supply of its own
+# The top level again as dogwood_split, whose FDC takes its VDDD from an extra
+# port, so that the power bench counts the FDC from its transistor view alone.
+$(SPLIT): build/xschem/dogwood.spice
+	sed -e 's/^\.subckt dogwood \(.*\) VSS$$/.subckt dogwood_split \1 VSS VDDD_FDC/' \
+	    -e 's/^\(xcore .*\) VDDA VDDD VSS dogwood_core$$/\1 VDDA VDDD_FDC VSS dogwood_core/' $< > $@
+	grep -q '^\.subckt dogwood_split .* VSS VDDD_FDC$$' $@
+	grep -q '^xcore .* VDDA VDDD_FDC VSS dogwood_core$$' $@
+	! grep -q '^\.subckt dogwood ' $@
+
 # ---------------------------------------------------------------- FDC event delays
 fdc-delays:
 	python3 scripts/fdc_delays.py cells/dogwood_fdc_event.spice
 
-# ---------------------------------------------------------------- transistor-FDC loop deck
-# convert.sp with the transistor-FDC levels and the tight solver setting they need.
-$(LOOP_TR): benches/convert.sp $(TRANSISTOR)
+# ---------------------------------------------------------------- loop slices
+# convert.sp cut to calibration and 150 clocks of conversion at 0 nA, writing
+# BIT for a clock-by-clock comparison from PD release: once with the event FDC at the default
+# setting, once with the transistor-FDC levels at the tight setting they need.
+build/benches/slice_event.sp: benches/convert.sp
 	@mkdir -p $(@D)
+	sed -e 's/^\.param twin=.*/.param twin={tstep + 30*tclk}/' \
+	    -e 's/^\.param tend=.*/.param tend={tready + 150*tclk}/' \
+	    -e 's/^rusage time tranpoints traniter$$/&\nwrdata bits.txt v(bit)/' $< > $@
+	grep -q '^wrdata bits.txt v(bit)$$' $@
+	grep -q '^\.param tend={tready + 150\*tclk}$$' $@
+
+build/benches/slice_tr.sp: build/benches/slice_event.sp $(TRANSISTOR)
 	sed -e 's|^\.include \.\./build/xschem/dogwood\.spice$$|.include ../xschem/dogwood_tr.spice|' \
 	    -e 's/^\(Xdut .*\) dogwood$$/\1 dogwood_tr/' \
 	    -e 's/^\.param tight=0$$/.param tight=1/' $< > $@
@@ -75,11 +95,11 @@ $(LOOP_TR): benches/convert.sp $(TRANSISTOR)
 main: setup build
 	signoff sim $(LONG) convert --corner tt --at iin=-10,0,10 --at vref=0.85 \
 	    | grep -E '^convert|^Not' | sed 's/, /\n    /g' \
-	    | grep -E '^convert|converted_na|target_na|error_na|drift_na|wake_us|settle_us|tau_us|wait_taus|ripple_mv|comparator_miss|fdc_miss'
+	    | grep -E '^convert|converted_na|target_na|error_na|drift_na|residual_mv|wake_us|settle_us|tau_us|wait_taus|ripple_mv|comparator_miss|fdc_miss'
 
 # ---------------------------------------------------------------- long runs
 # Recorded in the design notes, failures too. None of them gates CI.
-long: convert tolerance loop-tr offset-seeds psrr power
+long: convert tolerance loop-tr offset-seeds
 
 # Every point of the convert rows: the three inputs at tt and 0.85 V, and
 # -10 and +10 nA at both ends of the sweep at every corner, 15 runs.
@@ -89,17 +109,26 @@ convert: setup build
 tolerance: setup build
 	signoff sim $(LONG) convert --corner tt --at iin=10 --at vref=0.85 --at tight=0,1
 
+# Both slices side by side, then BIT compared clock by clock from READY on.
 loop-tr: setup build
-	signoff sim $(LONG) convert_tr --corner tt --at iin=10
+	rm -rf build/loop-tr
+	signoff sim $(LONG) slice_event --corner tt --out build/loop-tr/event > build/loop-tr-event.log 2>&1 & \
+	signoff sim $(LONG) slice_tr --corner tt --out build/loop-tr/tr > build/loop-tr-tr.log 2>&1; \
+	wait
+	grep -h '^slice_' build/loop-tr-event.log build/loop-tr-tr.log
+	python3 benches/bitstream.py build/loop-tr/event/spec/slice_event/*/bits.txt \
+	    build/loop-tr/tr/spec/slice_tr/*/bits.txt --supply 1.8 \
+	    --start $$(python3 -c 'print(1e-6 + 1/6e6)') --stop $$(python3 -c 'print(1e-6 + 362/6e6)')
 
 offset-seeds: setup build
 	signoff sim $(LONG) offset --corner tt --samples 30
 
-power: setup build
-	signoff sim $(LONG) power --corner tt
+# The whole-loop and power testbenches as CI runs them.
+loop: setup build
+	signoff sim $(CONFIG) loop
 
-psrr: setup build
-	signoff sim $(LONG) psrr
+power: setup build
+	signoff sim $(CONFIG) power
 
 # Each block's shortest testbench at the crossed corners.
 crossings: setup build
