@@ -9,6 +9,10 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import command  # noqa: E402
+
 
 class MeasureError(Exception):
     pass
@@ -68,6 +72,12 @@ def _half_crossing(ramp, bits, balance, window, first, last):
     for index in range(max(first, half), min(last, len(bits) - half) + 1):
         density = sum(bits[index - half:index - half + window]) / window
         points.append((ramp[index], density - balance))
+    return first_crossing(points)
+
+
+def first_crossing(points):
+    """Ramp value of the first sign change of the error in (ramp, error)
+    points, interpolated linearly; None without one."""
     for (ramp_a, error_a), (ramp_b, error_b) in zip(points, points[1:]):
         if error_a == 0:
             return ramp_a
@@ -90,6 +100,85 @@ def ramp_offset(ramp, bits, vref, balance, window):
     # A higher electrode lowers the density, so a density above balance all
     # along the ramp puts the crossing above its top.
     return (span if density > balance else -span), False
+
+
+# ------------------------------------------------------------------ frequency ramp
+
+def frequency_points(times, ramp, osc, supply, start, stop, target):
+    """(time, ramp, frequency) steps of the oscillator between start and stop.
+
+    Periods run from one rising edge of OSC to the next, where OSC passes half
+    the supply. Each period gives its mean frequency at both its edges, so the
+    record is a staircase. The frequency moves from its ceiling to a
+    standstill within a fraction of a millivolt at the electrode, so one long
+    period can span most of a ramp: its middle says nothing of where the
+    frequency crossed, but its edges do. A stretch without an edge at either
+    end of the segment that lasts longer than a period of the target was a
+    standstill below the target, and counts as a period of its own."""
+    level = supply / 2
+    rising = []
+    for index in range(1, len(times)):
+        if osc[index - 1] < level <= osc[index]:
+            share = (level - osc[index - 1]) / (osc[index] - osc[index - 1])
+            rising.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    rising = [time for time in rising if start <= time <= stop]
+    if not rising or rising[0] - start > 1 / target:
+        rising.insert(0, start)
+    if stop - rising[-1] > 1 / target:
+        rising.append(stop)
+    points = []
+    for first, second in zip(rising, rising[1:]):
+        frequency = 1 / (second - first)
+        points.append((first, _interpolate(times, ramp, first), frequency))
+        points.append((second, _interpolate(times, ramp, second), frequency))
+    return points
+
+
+def _interpolate(times, values, time):
+    index = max(1, min(len(times) - 1, _search(times, time)))
+    span = times[index] - times[index - 1]
+    if span <= 0:
+        return values[index]
+    share = (time - times[index - 1]) / span
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def _search(times, time):
+    low, high = 0, len(times)
+    while low < high:
+        middle = (low + high) // 2
+        if times[middle] < time:
+            low = middle + 1
+        else:
+            high = middle
+    return low
+
+
+def frequency_offset(points, vref, target, turn, low, high):
+    """Offset of the electrode from vref where the oscillator crosses the
+    target frequency, from a ramp between low and high that turns back at
+    time turn; the crossings before and after the turn are averaged, which
+    cancels the lag of the transconductor's output. Each is known to about one
+    period of the oscillator's fast side, 0.2 us or 1.2 mV of a 6 mV/us ramp.
+    A ramp without a crossing gives its full span from vref, signed towards
+    the side where the crossing must lie; an oscillator that stands still all
+    along lies below the target."""
+    if not low < high:
+        raise MeasureError(f"ramp from {low:g} V to {high:g} V")
+    span = max(abs(high - vref), abs(low - vref))
+    if len(points) < 2:
+        return -span, False
+    before = first_crossing([(ramp, frequency - target) for time, ramp, frequency in points if time <= turn])
+    after = first_crossing([(ramp, frequency - target) for time, ramp, frequency in points if time >= turn])
+    if before is not None and after is not None:
+        return (before + after) / 2 - vref, True
+    # A higher electrode lowers the frequency, so a frequency above the target
+    # all along the ramp puts the crossing above its top. Each period counts
+    # by its length, so a long standstill outweighs many fast periods.
+    pairs = list(zip(points[0::2], points[1::2]))
+    above = sum(end[0] - begin[0] for begin, end in pairs if begin[2] > target)
+    below = sum(end[0] - begin[0] for begin, end in pairs if begin[2] <= target)
+    return (span if above > below else -span), False
 
 
 # ------------------------------------------------------------------ commands
@@ -150,6 +239,45 @@ def command_offset(path, settings_path):
     print(f"offset_mv = {max(abs(offset) for _, offset, _ in results) * 1e3:.4g}")
 
 
+def command_frequency(path, settings_path, supply):
+    """Columns of the waveform file (wrdata with its header): time, the
+    double-layer node and OSC. The settings give the target frequency and each
+    ramp's reference and the times between which it runs."""
+    values = read_settings(settings_path)
+    segments = int(setting(values, "segments", settings_path))
+    target = setting(values, "target_hz", settings_path)
+    if segments < 1 or not target > 0:
+        raise MeasureError(f"{settings_path}: {segments} segments, target {target:g} Hz")
+    try:
+        columns = command.read_wrdata(path)
+    except command.BenchError as error:
+        raise MeasureError(str(error))
+    names = list(columns)
+    if len(names) != 3:
+        raise MeasureError(f"{path}: {len(names)} columns, expected time, ramp and OSC")
+    times, ramp, osc = (columns[name] for name in names)
+    results = []
+    for index in range(segments):
+        vref = setting(values, f"vref_{index}", settings_path)
+        start = setting(values, f"start_{index}", settings_path)
+        stop = setting(values, f"stop_{index}", settings_path)
+        inside = [(value, time) for time, value in zip(times, ramp) if start <= time <= stop]
+        if len(inside) < 10:
+            raise MeasureError(f"{path}: only {len(inside)} samples from {start:g} s to {stop:g} s")
+        # The ramp turns back at whichever of its ends lies inside the segment.
+        high, top = max(inside)
+        low, foot = min(inside)
+        turn = top if inside[0][1] < top < inside[-1][1] else foot
+        points = frequency_points(times, ramp, osc, supply, start, stop, target)
+        offset, crossed = frequency_offset(points, vref, target, turn, low, high)
+        results.append((vref, offset, crossed))
+    for vref, offset, crossed in results:
+        name = figure_name(vref)
+        print(f"{name.replace('offset', 'crossed').replace('_mv', '')} = {1 if crossed else 0}")
+        print(f"{name} = {offset * 1e3:.4g}")
+    print(f"offset_mv = {max(abs(offset) for _, offset, _ in results) * 1e3:.4g}")
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -164,8 +292,16 @@ def main(arguments):
         elif len(arguments) == 1 and arguments[0] == "offset":
             folder = run_folder()
             command_offset(os.path.join(folder, "ramp.txt"), os.path.join(folder, "ramp_settings.txt"))
+        elif len(arguments) == 4 and arguments[0] == "frequency":
+            command_frequency(arguments[1], arguments[2], float(arguments[3]))
+        elif len(arguments) == 1 and arguments[0] == "frequency":
+            folder = run_folder()
+            supply = os.environ.get("SIGNOFF_VDD")
+            if not supply:
+                raise MeasureError("SIGNOFF_VDD is not set")
+            command_frequency(os.path.join(folder, "ramp.txt"), os.path.join(folder, "ramp_settings.txt"), float(supply))
         else:
-            print("usage: measure.py offset [WAVEFORMS SETTINGS]", file=sys.stderr)
+            print("usage: measure.py offset [WAVEFORMS SETTINGS] | frequency [WAVEFORMS SETTINGS SUPPLY]", file=sys.stderr)
             return 2
     except (MeasureError, ValueError) as error:
         print(f"measure.py: {error}", file=sys.stderr)

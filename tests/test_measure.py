@@ -168,3 +168,149 @@ def test_run_folder_must_be_set():
     result = subprocess.run([sys.executable, SCRIPT, "offset"], capture_output=True, text=True,
                             env={key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"})
     assert result.returncode != 0
+
+
+# ------------------------------------------------------------------ frequency ramp
+
+def oscillator_record(offset, vref=0.85, span=100e-3, slope=6e3, gain=7e9, target=1.5e6,
+                      lag=0.0, supply=1.8, step=2e-9, down_first=False):
+    """Up-and-down ramp of the electrode at 1 mV a clock and an oscillator whose
+    frequency falls by `gain` Hz a volt above vref + offset, between a ceiling
+    of 5 MHz and a floor of 50 kHz, seen `lag` seconds late. Its frequency
+    crosses the target within a fraction of a millivolt, so one period spans
+    the whole of it and the crossing is known to about a period of ramp."""
+    rise = 2 * span / slope
+    end = 2 * rise
+    def electrode(time):
+        time = min(max(time, 0.0), end)
+        move = slope * (time if time < rise else end - time)
+        return vref + span - move if down_first else vref - span + move
+    times, ramp, osc = [], [], []
+    phase, time = 0.0, 0.0
+    while time <= end:
+        frequency = min(5e6, max(0.05e6, target - gain * (electrode(time - lag) - vref - offset)))
+        phase += frequency * step
+        times.append(time)
+        ramp.append(electrode(time))
+        osc.append(supply if (phase % 1.0) < 0.5 else 0.0)
+        time += step
+    return times, ramp, osc
+
+
+def top_of(times, ramp):
+    """Time of the ramp's top, its bottom and its top."""
+    high, top = max(zip(ramp, times))
+    return top, min(ramp), high
+
+
+@pytest.mark.parametrize("offset", [-8e-3, 0.0, 5e-3, 40e-3])
+def test_frequency_offset_of_known_crossing(offset):
+    times, ramp, osc = oscillator_record(offset, lag=100e-9)
+    points = measure.frequency_points(times, ramp, osc, 1.8, 0, times[-1], 1.5e6)
+    found, crossed = measure.frequency_offset(points, 0.85, 1.5e6, *top_of(times, ramp))
+    assert crossed
+    assert found == pytest.approx(offset, abs=1.5e-3)
+
+
+def test_frequency_offset_of_a_gentle_slope_is_close():
+    times, ramp, osc = oscillator_record(3e-3, gain=20e6, slope=1e3, span=30e-3)
+    points = measure.frequency_points(times, ramp, osc, 1.8, 0, times[-1], 1.5e6)
+    found, crossed = measure.frequency_offset(points, 0.85, 1.5e6, *top_of(times, ramp))
+    assert crossed
+    assert found == pytest.approx(3e-3, abs=0.25e-3)
+
+
+def test_frequency_offset_sign_follows_the_crossing():
+    for offset in (-6e-3, 6e-3):
+        times, ramp, osc = oscillator_record(offset)
+        points = measure.frequency_points(times, ramp, osc, 1.8, 0, times[-1], 1.5e6)
+        found, _ = measure.frequency_offset(points, 0.85, 1.5e6, *top_of(times, ramp))
+        assert (found > 0) == (offset > 0)
+
+
+def test_frequency_points_read_the_period():
+    times, ramp, osc = oscillator_record(0.0, gain=0.0, target=2e6)
+    points = measure.frequency_points(times, ramp, osc, 1.8, 0, times[-1], 1.5e6)
+    assert len(points) > 10
+    assert all(frequency == pytest.approx(2e6, rel=0.01) for _, _, frequency in points)
+
+
+@pytest.mark.parametrize("offset", [-3e-3, 4e-3])
+def test_frequency_offset_through_a_standstill(offset):
+    # The oscillator stops past the crossing and restarts on the way down, so
+    # one period spans the top of the ramp; the output lags by 1 us.
+    times, ramp, osc = oscillator_record(offset, lag=1e-6, gain=50e9)
+    points = measure.frequency_points(times, ramp, osc, 1.8, 0, times[-1], 1.5e6)
+    assert min(frequency for _, _, frequency in points) < 0.1e6
+    found, crossed = measure.frequency_offset(points, 0.85, 1.5e6, *top_of(times, ramp))
+    assert crossed
+    assert found == pytest.approx(offset, abs=1.5e-3)
+
+
+@pytest.mark.parametrize("offset, sign", [(150e-3, 1), (-150e-3, -1), (-400e-3, -1), (400e-3, 1)])
+def test_frequency_ramp_without_crossing_gives_its_span(offset, sign):
+    times, ramp, osc = oscillator_record(offset)
+    points = measure.frequency_points(times, ramp, osc, 1.8, 0, times[-1], 1.5e6)
+    found, crossed = measure.frequency_offset(points, 0.85, 1.5e6, *top_of(times, ramp))
+    assert not crossed
+    assert found == pytest.approx(sign * 100e-3, rel=1e-3)
+
+
+def write_frequency_files(folder, offsets, vrefs=(0.85, 0.6, 1.1), down_first=False):
+    rows, settings, start = [], ["segments = %d" % len(offsets), "target_hz = 1.5e6"], 0.0
+    for index, (offset, vref) in enumerate(zip(offsets, vrefs)):
+        times, ramp, osc = oscillator_record(offset, vref=vref, span=60e-3, lag=1e-6, down_first=down_first)
+        rows += [(start + time, value, level) for time, value, level in zip(times, ramp, osc)]
+        settings += [f"vref_{index} = {vref}", f"start_{index} = {start}", f"stop_{index} = {start + times[-1]}"]
+        start += times[-1] + 1e-6
+    waveform = folder / "ramp.txt"
+    waveform.write_text(" time v(dl) v(osc)\n" + "".join(f" {t:.10e} {r:.8e} {o:.4e}\n" for t, r, o in rows))
+    settings_path = folder / "ramp_settings.txt"
+    settings_path.write_text("\n".join(settings) + "\n")
+    return waveform, settings_path
+
+
+def frequency_script(*arguments, environment=None):
+    return subprocess.run([sys.executable, SCRIPT, "frequency", *arguments], capture_output=True,
+                          text=True, env=environment)
+
+
+@pytest.mark.parametrize("down_first", [False, True])
+@pytest.mark.parametrize("offsets, largest", [((1e-3, -12e-3, 2e-3), 12.0), ((-2e-3, 1e-3, 9e-3), 9.0)])
+def test_frequency_command_takes_the_largest_magnitude(tmp_path, offsets, largest, down_first):
+    waveform, settings = write_frequency_files(tmp_path, offsets, down_first=down_first)
+    result = frequency_script(str(waveform), str(settings), "1.8")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.strip().split("\n"))
+    assert float(figures["offset_mv"]) == pytest.approx(largest, abs=1.5)
+    assert float(figures["offset_060_mv"]) == pytest.approx(offsets[1] * 1e3, abs=1.5)
+
+
+def test_frequency_command_reads_run_folder(tmp_path):
+    write_frequency_files(tmp_path, (1e-3, 2e-3, 30e-3))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = frequency_script(environment=environment)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.strip().split("\n"))
+    assert float(figures["offset_110_mv"]) == pytest.approx(30, abs=1.5)
+
+
+@pytest.mark.parametrize("damage", ["nan", "no header", "two columns", "no target", "missing file"])
+def test_frequency_command_fails_on_garbled_input(tmp_path, damage):
+    waveform, settings = write_frequency_files(tmp_path, (1e-3, 2e-3, 3e-3))
+    lines = waveform.read_text().split("\n")
+    if damage == "nan":
+        lines[40] = " 1e-6 nan 0"
+    elif damage == "no header":
+        lines = lines[1:]
+    elif damage == "two columns":
+        lines = [" ".join(line.split()[:2]) for line in lines]
+    elif damage == "no target":
+        settings.write_text(settings.read_text().replace("target_hz = 1.5e6\n", ""))
+    elif damage == "missing file":
+        waveform.unlink()
+    if damage != "missing file":
+        waveform.write_text("\n".join(lines))
+    result = frequency_script(str(waveform), str(settings), "1.8")
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
