@@ -6,13 +6,13 @@ dogwood convert testbench
 .param tclk={1/6e6} tpd=1u
 .param tau=37u
 .param tready={tpd + 212*tclk}
-.param tstep={tready + 2*tau}
-.param twin={tstep + 5*tau}
+.param tstep={tready}
+.param twin={tstep + 1110*tclk}
 .param tend={twin + 480*tclk}
-.param half_step=0.25m
+.param trim_step=0.5m
 .param tight=0
-.csparam vdd={vdd} vddd={vddd} iin={iin} tclk={tclk} tpd={tpd} tau={tau}
-.csparam tstep={tstep} twin={twin} tend={tend} half_step={half_step} tight={tight}
+.csparam vdd={vdd} vddd={vddd} iin={iin} vref={vref} tclk={tclk} tpd={tpd} tau={tau}
+.csparam tstep={tstep} twin={twin} tend={tend} trim_step={trim_step} tight={tight}
 .include ../build/xschem/dogwood.spice
 
 * supplies and bias
@@ -38,7 +38,7 @@ RCLK   clk_s clk 100
 VPD    pd_s 0 pwl(0 {vddd} {tpd} {vddd} {tpd+1n} 0)
 RPD    pd_s pd 100
 
-* Randles electrode, sensor stepped after the loop has settled at 0 nA
+* Randles electrode, sensor stepped at READY
 RS     we dl 10k
 CDL    dl 0 1n
 RCT    dl 0 2g
@@ -48,7 +48,8 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 
 .ic v(dl)={vref} v(we)={vref}
 
-* The wait after the sensor step is five of the loop's largest time constant.
+* The wait after the sensor step is five of the loop's largest time constant,
+* 1,110 clocks, at 0 nA too, so that the calibration residual settles with it.
 * The loop's time constant is Cdl/G + Rs*Cdl: 20 us to 26 us from the quantiser
 * gain plus 10 us from the electrode's own series resistance, which the
 * transconductor sees in series with the DAC current; the runs timed 23 us
@@ -83,40 +84,6 @@ wrdata integrity.txt v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfd
 unset wr_singlescale
 unset wr_vecnames
 
-* closed-loop residual and wake-up
-* READY counts only when the loop then holds the electrode within half a trim
-* step of VREF; otherwise the run's whole length is printed.
-let half = vddd/2
-let tready_meas = tend
-meas tran tready_meas when v(ready)=$&half rise=1
-let tresidual = tstep - tau/2
-meas tran vdl_rest avg v(dl) from=$&tresidual to=$&tstep
-meas tran vref_rest avg v(vref) from=$&tresidual to=$&tstep
-let offset_closed_mv = (vdl_rest - vref_rest)*1e3
-echo "offset_closed_mv = $&offset_closed_mv"
-let wake_us = (tend - tpd)*1e6
-if abs(vdl_rest - vref_rest) <= half_step
-  let wake_us = (tready_meas - tpd)*1e6
-end
-echo "wake_us = $&wake_us"
-
-* settling after READY
-* The electrode can approach from one side only, so the settling time is
-* taken from its distance to the final value rather than from two band edges.
-let settle_distance = abs(v(dl) - vdl_rest)
-meas tran distance_max max settle_distance from=$&tready_meas to=$&tstep
-meas tran distance_end find settle_distance at=$&tstep
-let tsettle = tready_meas
-if distance_end > 0.1m
-  let tsettle = tstep
-else
-  if distance_max > 0.1m
-    meas tran tsettle when settle_distance=0.1m cross=last from=$&tready_meas to=$&tstep
-  end
-end
-let settle_us = (tsettle - tready_meas)*1e6
-echo "settle_us = $&settle_us"
-
 * conversion over the 480-clock window
 meas tran bit_avg avg v(bit) from=$&twin to=$&tend
 meas tran vdl_win avg v(dl) from=$&twin to=$&tend
@@ -141,17 +108,54 @@ let drift_na = 1n*(vdl_last - vdl_first)/(tlast - twin)*1e9
 echo "drift_na = $&drift_na"
 
 * loop time constant after the step
-* Taken where the double-layer node has covered 1 - 1/e of its move. A step
-* of under 1 nA moves it too little to time.
+* Taken where the double-layer node has covered 1 - 1/e of its move from READY.
+* The calibration residual settles with the same time constant, so the two
+* moves share one exponential. A step of under 1 nA moves the node too little
+* to time, and such a run takes the largest time constant of the loop.
+let half = vddd/2
+let tready_meas = tend
+meas tran tready_meas when v(ready)=$&half rise=1
+meas tran vdl_ready find v(dl) at=$&tready_meas
+let tau_run = tau
 if abs(iin) >= 1
-  let vdl_mark = vdl_rest + (1 - exp(-1))*(vdl_win - vdl_rest)
+  let vdl_mark = vdl_ready + (1 - exp(-1))*(vdl_win - vdl_ready)
   let tmark = tend
-  meas tran tmark when v(dl)=$&vdl_mark cross=1 from=$&tstep to=$&twin
-  let tau_us = (tmark - tstep)*1e6
-  let wait_taus = (twin - tstep)/(tmark - tstep)
+  meas tran tmark when v(dl)=$&vdl_mark cross=1 from=$&tready_meas to=$&twin
+  let tau_run = tmark - tready_meas
+  let tau_us = tau_run*1e6
+  let wait_taus = (twin - tready_meas)/tau_run
   echo "tau_us = $&tau_us"
   echo "wait_taus = $&wait_taus"
 end
+
+* calibration residual and wake-up
+* The loop holds the double-layer node at VREF + r + I_net*tau/Cdl, where I_net
+* is the sensor current less the leak through Rct. READY counts as wake-up only
+* when the residual r is within 0.6 of the array's largest step at any corner:
+* a right search rounds to within half a step and the estimate carries about a
+* tenth of a step of its own error. Otherwise the run's whole length is printed.
+meas tran vref_win avg v(vref) from=$&twin to=$&tend
+let inet = iin*1n - vdl_win/2g
+let residual = vdl_win - vref_win - inet*tau_run/1n
+let residual_mv = residual*1e3
+echo "residual_mv = $&residual_mv"
+let wake_us = (tend - tpd)*1e6
+if abs(residual) <= 0.6*trim_step
+  let wake_us = (tready_meas - tpd)*1e6
+end
+echo "wake_us = $&wake_us"
+
+* settling after READY
+* Time from READY until the double-layer node stays within 20 uV of its window
+* mean, a tenth of the largest residual and above its 5 uV ripple a clock.
+let settle_distance = abs(v(dl) - vdl_win)
+let tsettle = tready_meas
+meas tran distance_max max settle_distance from=$&tready_meas to=$&twin
+if distance_max > 20u
+  meas tran tsettle when settle_distance=20u cross=last from=$&tready_meas to=$&twin
+end
+let settle_us = (tsettle - tready_meas)*1e6
+echo "settle_us = $&settle_us"
 
 * ripple and supply
 meas tran ripple pp v(we) from=$&twin to=$&tend
