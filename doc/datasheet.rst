@@ -14,7 +14,7 @@ with VREF and steers the charging current of a single-comparator relaxation
 oscillator, and a two-phase FDC of sky130_fd_sc_hd cells gives one bit per
 clock. The converted current is 12 nA - 24 nA * d, where d is the density of
 ones. A wake-up sequencer trims the transconductor's offset and the
-oscillator's centre frequency in 172 clocks before conversion starts.
+oscillator's centre frequency in 212 clocks before conversion starts.
 
 The figures in this datasheet are from the schematic (no layout is drawn yet)
 and name the run that made them.
@@ -40,8 +40,8 @@ READY   output     high once calibration is done and the loop is closed
 ======  =========  ===========================================================
 
 CLK must run whenever PD is low. A stopped clock leaves the DAC on its last
-bit, which drives the electrode to its compliance at 12 mV/us, so PD must be
-raised before the clock stops.
+bit, which drives the electrode towards its compliance at 12 mV/ms (12 nA into
+the 1 nF double layer), so PD must be raised before the clock stops.
 
 3. Operation
 ============
