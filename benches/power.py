@@ -19,6 +19,7 @@ LEVEL = "build/xschem/dogwood_split.spice"
 # flip-flops have left their operating-point states.
 PERIOD = 1 / 6e6
 LEAD = 20 * PERIOD
+WINDOW = 480
 
 
 def fdc_misses(columns, vddd):
@@ -82,6 +83,7 @@ def main():
         "power_fdc_uw": fdc["power_fdc_uw"],
         "density": macro["density"],
         "density_fdc": fdc["density"],
+        "count_difference": abs(macro["density"] - fdc["density"]) * WINDOW,
         "comparator_miss": counts["comparator_miss"],
         "fdc_miss": counts["fdc_miss"],
         "fdc_alone_miss": fdc_alone_miss,

@@ -36,15 +36,13 @@ Xdrv   bit pd nb vref gw gd vdda 0 dogwood_drv
 CGW    gw 0 1f
 CGD    gd 0 1f
 
-* The kit's logic cells carry no junction capacitance, and at the default
-* reltol Newton can settle one of the FDC's latches in its other state within
-* a time step (design notes 3.2), so this deck runs at the tight setting.
-.option reltol=1e-4
-
+* Every edge of OSC and CLK is a breakpoint, so no time step spans one and
+* the default tolerance serves: it gave the VDDD current of reltol 1e-4 with a
+* 2 ns step within 0.1 %, at a third of the CPU (design notes 3.17).
 .control
 set num_threads=1
 save v(bit) v(osc) i(vvddd) v(xfdc.tog_rise) v(xfdc.tog_fall)
-tran 2n $&tend 0 2n
+tran 10n $&tend 0 10n
 rusage time tranpoints traniter
 
 set wr_singlescale
