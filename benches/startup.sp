@@ -80,6 +80,10 @@ let time_us    = (current_last - tpd)*1e6
 let cm_time_us = (mode_last - tpd)*1e6
 let ifinal_ua  = ifinal*1e6
 echo "ifinal_ua = $&ifinal_ua"
+
+* tail current at the end of the run, the sum of the nMOS and pMOS tails
+let tail_ua = (@m.xgm.xtn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xgm.xtp.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+echo "tail_ua = $&tail_ua"
 echo "time_us = $&time_us"
 echo "cm_time_us = $&cm_time_us"
 .endc
