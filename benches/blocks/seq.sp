@@ -88,9 +88,12 @@ bcode code 0 V = 256*u(v(t8) - vddd/2) + 128*u(v(t7) - vddd/2)
 +              + 8*u(v(t3) - vddd/2) + 4*u(v(t2) - vddd/2) + 2*u(v(t1) - vddd/2) + u(v(t0) - vddd/2)
 bdensity density 0 V = max(0, min(1, 0.5 + (code_expected + 1 - v(code))/16))
 
-* A sawtooth of 16 clocks, half a clock late, is sampled at (j + 1/2)/16, so
-* a window of 16 clocks counts exactly round(16 d) ones.
-vsaw   saw 0 PULSE(0 1 {tclk/2} {16*tclk - 1n} 1n 0 {16*tclk})
+* A sawtooth of 16 clocks, three quarters of a clock late, is sampled at
+* (j + 1/4)/16, so a window of 16 clocks counts exactly 16 d. Its crossings then
+* fall in the middle of the clock's low half. Half a clock late they fell on the
+* falling clock edge, where the kit flip-flop let a falling D through to Q at
+* ss, 1.62 V and 0 C, so a window of nine ones counted eight.
+vsaw   saw 0 PULSE(0 1 {0.75*tclk} {16*tclk - 1n} 1n 0 {16*tclk})
 bcomp  compare 0 V = vddd*(0.5 + 0.5*tanh(200*(v(density) - v(saw))))
 rcomp  compare compare_r 1k
 xretime clk compare_r vss vss vddd vddd bit sky130_fd_sc_hd__dfxtp_1
