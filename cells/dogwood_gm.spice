@@ -23,9 +23,10 @@ XSRP   VREF CALB INP VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0
 * ------------------------------------------------------------------------
 * XR1 runs at the current density of the nMOS pair, so the pair's gm is a fixed
 * multiple of 1/RB. RB and the loads are the same poly, which holds the gain.
-XR1    NR   NR   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair density at 0.26 uA
-XR2    PR   NR   RS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ four copies, K = 4
-XRB    RS   VSS  VSS       sky130_fd_pr__res_high_po  w=0.35 l=199.7 $ 200 kOhm, 0.26 uA at tt
+XR1    NR   NR   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair density at 0.24 uA
+XR2    RX   NR   RS   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ four copies, K = 4
+XRC    PR   RG   RX   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ cascode, holds RX near NR
+XRB    RS   VSS  VSS       sky130_fd_pr__res_high_po  w=0.35 l=199.7 $ 200 kOhm, 0.24 uA at tt
 XRP1   PR   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PR unit, long against drain-voltage error
 XRP2   NR   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -38,6 +39,13 @@ XSU3   SU   NR   SUB  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.5  l=16  ad=0.15 as=0
 XSU4   SU   NR   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wins over the pull-up once NR runs
 XSU5   SU   PD   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSU6   PR   SU   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* cascode gate, two reference diodes above VSS
+* Without XRC the drain of XR2 followed VDDA, and its drain-induced shift of Vgs
+* moved the reference current, and the gain with it, by 4 % from 1.62 V to 1.98 V.
+XRGS   RG   PR   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2  l=8  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ PR unit
+XRG1   RG   RG   RM   VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ XR1's density, so RX sits near NR
+XRG2   RM   RM   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------------
 * bias lines, each one PR unit
@@ -62,6 +70,7 @@ XPCS   PCG  NT   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=4 ad=2.32 as=2.32
 
 * power-down clamps
 XCLNR  NR   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCLRG  RG   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCLPR  PR   PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCLNT  NT   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCLPF  PF   PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -119,8 +128,8 @@ XRSN   SN    VSS VSS        sky130_fd_pr__res_high_po w=0.35 l=129.5
 * loads
 * Poly, like RB, so that the gain (gm times load) holds over corners. XCMI lifts
 * CMS 0.15 V above the outputs for the sinks' gate drive.
-XRLP   OUTP  CMS VSS        sky130_fd_pr__res_high_po w=0.35 l=5498.5 $ 5.5 MOhm, gain 220
-XRLN   OUTN  CMS VSS        sky130_fd_pr__res_high_po w=0.35 l=5498.5
+XRLP   OUTP  CMS VSS        sky130_fd_pr__res_high_po w=0.35 l=5812 $ 5.8 MOhm, gain 220
+XRLN   OUTN  CMS VSS        sky130_fd_pr__res_high_po w=0.35 l=5812
 XCMI   CMS   PR  VDDA VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 55 nA
 
 * common-mode feed-forward
@@ -139,6 +148,7 @@ CWFN   FOLDN VSS 2f
 CWCM   CMS   VSS 1f
 CWCG   CMG   VSS 1f
 CWNR   NR    VSS 1f
+CWRG   RG    VSS 1f
 CWPR   PR    VSS 2f
 CWNT   NT    VSS 2f
 CWTN   TN    VSS 1f
