@@ -45,10 +45,13 @@ XDTb   PT   PT  DM   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd
 XCLPT  PT  PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * divider gate line
-* One diode drop below VDDA at a high density, about 1.3 V, leaves the divided
-* unit 0.3 V across its devices and the divider 0.35 V above the fold nodes.
+* One diode drop below VDDA at a high density puts UD about 0.18 V above the
+* fold nodes at tt and leaves the divided unit 0.44 V across its devices. The
+* divider's drop comes out of the divided unit's headroom, so it is kept small:
+* with 0.25 V the divided unit carried 0.6 % less than a bit unit, and the step
+* at every carry into bit 3 or above grew by 13 % of an LSB.
 XRC    PTC NT  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
-XDC    PTC PTC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow, Vsg of a unit plus a divider
+XDC    PTC PTC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow and long, Vsg of a unit plus a divider
 XCLPC  PTC PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------
@@ -92,19 +95,21 @@ XS3N   FOLDN T3  U3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * ------------------------------------------------------------------------
 * bits 2 to 0 and the half step
 * ------------------------------------------------------------------------
-* One more unit is split by sixteen equal devices into eighths of itself: eight
-* for bit 2, four for bit 1, two for bit 0, one for the half step and one to VSS,
-* so the total stays constant. The split is exact at nominal, which keeps the
+* One more unit is split by sixteen equal devices into sixteenths of itself:
+* eight for bit 2, four for bit 1, two for bit 0, one for the half step and one
+* fixed on FOLDN, so the total stays constant. The fixed sixteenth once went to
+* VSS, where its drain took it 3 % above its share; on FOLDN it sees the same
+* drain voltage as the others. The split is exact at nominal, which keeps the
 * weights binary where a unit of LSB size would need a 240 um channel. As for
-* bits 8 to 3, each group of eighths is one device with m, its mismatch that
+* bits 8 to 3, each group of sixteenths is one device with m, its mismatch that
 * of its sum, which keeps eleven devices out of every transient.
 XUDa   MD  PT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XUDb   UD  PT  MD   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XV2    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=8 mult=8 $ eight eighths, weak inversion, 8 um2 each against mismatch
-XV1    U1  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=4 mult=4 $ four eighths
-XV0    U0  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=2 mult=2 $ two eighths
-XVH    H   PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one eighth, the half step
-XVS    VSS PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one eighth to VSS, so the total stays constant
+XV2    U2  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=8 mult=8 $ eight sixteenths, weak inversion, 4 um2 each against mismatch
+XV1    U1  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=4 mult=4 $ four sixteenths
+XV0    U0  PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=2 mult=2 $ two sixteenths
+XVH    H   PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one sixteenth, the half step
+XVS    FOLDN PTC UD VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one sixteenth, fixed
 XS2P   FOLDP T2B U2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS2N   FOLDN T2  U2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1P   FOLDP T1B U1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
