@@ -128,8 +128,8 @@ XRSN   SN    VSS VSS        sky130_fd_pr__res_high_po w=0.35 l=129.5
 * loads
 * Poly, like RB, so that the gain (gm times load) holds over corners. XCMI lifts
 * CMS 0.15 V above the outputs for the sinks' gate drive.
-XRLP   OUTP  CMS VSS        sky130_fd_pr__res_high_po w=0.35 l=5812 $ 5.8 MOhm, gain 220
-XRLN   OUTN  CMS VSS        sky130_fd_pr__res_high_po w=0.35 l=5812
+XRLP   OUTP  CMS VSS        sky130_fd_pr__res_high_po w=0.35 l=5870 $ 5.9 MOhm, gain 220
+XRLN   OUTN  CMS VSS        sky130_fd_pr__res_high_po w=0.35 l=5870
 XCMI   CMS   PR  VDDA VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 55 nA
 
 * common-mode feed-forward
