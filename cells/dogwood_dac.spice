@@ -74,47 +74,30 @@ XMP3   SP3   PBL   SP2   VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.
 XMP4   SPM   PBL   SP3   VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPC   XC    PC    SPM   VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ standard Vt on an LVT line moves headroom from the stack to the cascode
 
-* sink line, a third copy into a diode string
-* The sink string is twice the diode string, so the 24:12 ratio follows from the two nMOS
-* strings. Eight and sixteen segments keep the difference in their top drain voltages
-* under 1 % of current at every corner, where one and two segments drift by 4 %.
+* sink line, a third copy into a cascoded diode
+* The diode is two copies of the sink device under two copies of the sink's cascode, so
+* both sit at the same drain voltage and the 24:12 ratio rests on identical devices. The
+* diode then needs no long string to hide its drain voltage.
 XMQ1   SQ1   PBL   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W/L 1/80 in all, 80 um2 for matching and flicker
 XMQ2   SQ2   PBL   SQ1   VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ3   SQ3   PBL   SQ2   VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ4   SQM   PBL   SQ3   VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQC   NL    PC    SQM   VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XMPC
-XMNL1  NL    NL    SL7   VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bias unit, eight in series, W/L 1/16
-XMNL2  SL7   NL    SL6   VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNL3  SL6   NL    SL5   VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNL4  SL5   NL    SL4   VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNL5  SL4   NL    SL3   VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNL6  SL3   NL    SL2   VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNL7  SL2   NL    SL1   VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNL8  SL1   NL    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLC1  NL    NC    SLD   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as XMNC, two for twice its current
+XMLC2  NL    NC    SLD   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNL1  SLD   NL    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMN, 32 um2 with XMNL2
+XMNL2  SLD   NL    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steering switches
 * The wells sit at VREF, so WE sees no junction bias and the switches no body effect.
 XSWW   WE    GW    X     VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ standard Vt, off leakage at ff 70 C below 0.1 %
 XSWD   VREF  GD    X     VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ matches XSWW
 
-* 12 nA sink, sixteen segments on NL
+* 12 nA sink on NL
+* Diode and sink hold 48 um2 of gate between them, which sets the ratio's mismatch and
+* the sink's flicker.
 XMNC   YC    NC    SNM   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ W 0.42 at this length fails the ss model check
-XMN01  SNM   NL    SN15  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W/L 1/32 in all
-XMN02  SN15  NL    SN14  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN03  SN14  NL    SN13  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN04  SN13  NL    SN12  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN05  SN12  NL    SN11  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN06  SN11  NL    SN10  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN07  SN10  NL    SN09  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN08  SN09  NL    SN08  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN09  SN08  NL    SN07  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN10  SN07  NL    SN06  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN11  SN06  NL    SN05  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN12  SN05  NL    SN04  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN13  SN04  NL    SN03  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN14  SN03  NL    SN02  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN15  SN02  NL    SN01  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN16  SN01  NL    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=1.88 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ short segment centres the ratio over the corners
+XMN    SNM   NL    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ W/L 1/16, half the diode
 
 * line decoupling
 XCPB   PBL   VDDA  sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF
@@ -131,6 +114,7 @@ CWSQM  SQM   VSS   0.5f
 CWSRM  SRM   VSS   0.5f
 CWPBL  PBL   VSS   1f
 CWNL   NL    VSS   1f
+CWSLD  SLD   VSS   0.5f
 CWSNM  SNM   VSS   0.5f
 CWENA  ENA   VSS   0.5f
 CWENB  ENB   VSS   0.5f
