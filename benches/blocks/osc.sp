@@ -61,14 +61,19 @@ let tries = 0
 let stopped = 0
 
 * A point within 0.3 % of its target is close enough: the secant through it and
-* the next nearest point then misses the crossing by under 2 uV of control.
+* the next nearest point then misses the crossing by under 2 uV of control. Near
+* 2.82 MHz at the fast corners the points scatter by about 0.4 %, so a crossing
+* is also taken once the points on either side of it lie within 0.2 mV.
 let tolerance = 0.003
+let bracket = 0.2m
 
 * job list after the searches: sine samples, slope pairs, ceiling
 let sine_first = -1
 let slope_first = -1
 let ceiling_job = -1
 let step = 0.005
+let retried = -1
+let stretch = 1
 
 while (job < points) & (ok = 1)
   let simulate = 0
@@ -86,12 +91,16 @@ while (job < points) & (ok = 1)
   end
 
   * secant search, one target after another
-  * The secant can overshoot into the range where the oscillator stops. The step
-  * after a stopped point goes halfway back to the nearest running one instead.
+  * The secant runs through the nearest points on either side of the target once
+  * both exist, otherwise through the two nearest. It can overshoot into the range
+  * where the oscillator stops. The step after a stopped point goes halfway back
+  * to the nearest running one instead.
   while (simulate = 0) & (goal < 5) & (ok = 1)
     let target = targets[goal]
     let nearest = -1
     let second = -1
+    let lower = -1
+    let upper = -1
     let k = 0
     while k < job
       if fv[k] > 0
@@ -111,10 +120,45 @@ while (job < points) & (ok = 1)
             end
           end
         end
+        if fv[k] >= target
+          if upper < 0
+            let upper = k
+          else
+            if fv[k] < fv[upper]
+              let upper = k
+            end
+          end
+        end
       end
       let k = k + 1
     end
-    if (nearest < 0) | (second < 0) | (tries >= 6)
+
+    * The lower end is the point below the target nearest in control to the
+    * upper end, so that every new point narrows the bracket.
+    if upper >= 0
+      let k = 0
+      while k < job
+        if (fv[k] > 0) & (fv[k] < target)
+          if lower < 0
+            let lower = k
+          else
+            if abs(vv[k] - vv[upper]) < abs(vv[lower] - vv[upper])
+              let lower = k
+            end
+          end
+        end
+        let k = k + 1
+      end
+    end
+    let narrow = 0
+    if (lower >= 0) & (upper >= 0)
+      let nearest = lower
+      let second = upper
+      if abs(vv[upper] - vv[lower]) < bracket
+        let narrow = 1
+      end
+    end
+    if (nearest < 0) | (second < 0) | (tries >= 8)
       let ok = 0
       break
     end
@@ -129,7 +173,7 @@ while (job < points) & (ok = 1)
       let simulate = 1
       let tries = tries + 1
     else
-      if abs(fv[nearest] - target) < tolerance*target
+      if (abs(fv[nearest] - target) < tolerance*target) | (abs(fv[second] - target) < tolerance*target) | (narrow = 1)
         let found[goal] = 1
         let crossing[goal] = secant
         let goal = goal + 1
@@ -196,7 +240,7 @@ while (job < points) & (ok = 1)
   let vn = vcm - vnow/2
   alter vcp = $&vp
   alter vcn = $&vn
-  let tstop = 0.2u + 7/(0.8*fexp*1e6)
+  let tstop = 0.2u + 7*stretch/(0.8*fexp*1e6)
   tran 2n $&tstop 0 5n
   let above = v(osc) gt vhalf
   let last = length(above) - 1
@@ -220,7 +264,17 @@ while (job < points) & (ok = 1)
   let control_mv = 1000*vnow
   let osc_mhz = fv[job]
   echo "point $&job: control $&control_mv mV, osc $&osc_mhz MHz"
-  let job = job + 1
+
+  * A sample or slope point that found too few edges runs once more, four times
+  * as long. At low supply and low capacitance the oscillator stops about 7 mV
+  * above 0.29 MHz, so the upper point of that slope pair runs near 0.08 MHz.
+  let stretch = 1
+  if (stopped = 1) & (sine_first >= 0) & (retried < job)
+    let retried = job
+    let stretch = 4
+  else
+    let job = job + 1
+  end
 end
 
 * ------------------------------------------------------------------------
