@@ -38,10 +38,12 @@ XOF    steer      offset_ref VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=11.4 l=7   
 
 * capacitor current mirror with a ceiling
 * Both legs start with the same PB device, so the mirror stays 1:1 while they are in
-* triode. At about 0.48 uA they saturate and hold the ceiling near 4.7 MHz, which
-* the doublet alone would put above 6 MHz at the fast corner.
-XLD    limit_d PB    VDDA    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2.7  ad=0.17 as=0.17 pd=1.78 ps=1.78 $ ceiling current
-XLO    limit_o PB    VDDA    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2.7  ad=0.17 as=0.17 pd=1.78 ps=1.78 $ matched to XLD
+* triode. At about 0.45 uA they saturate and hold the ceiling near 4.4 MHz, which
+* the doublet alone would put above 6 MHz at the fast corner. The threshold follows
+* VDDA but the ceiling current does not, so the ceiling is highest with fast devices
+* at 1.62 V, where L 2.7 um gave 5.94 MHz against the FDC's fold-back at 6 MHz.
+XLD    limit_d PB    VDDA    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2.95 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ ceiling current
+XLO    limit_o PB    VDDA    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2.95 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ matched to XLD
 XMD    steer   steer limit_d VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4   ad=0.15 as=0.15 pd=1.58 ps=1.58 $ narrow, keeps XOF out of triode
 XMO    ramp    steer limit_o VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4   ad=0.15 as=0.15 pd=1.58 ps=1.58 $ matched to XMD
 
