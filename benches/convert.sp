@@ -58,7 +58,9 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 * No device bypass: with bypass the charge at WE is not conserved and the
 * transconductor's input read a mean of 0.65 nA that no device carries. It is
 * set off here so that the deck does not rest on the simulator's default.
-.option klu bypass=0
+* reltol 2e-3 takes a fifth of the Newton iterations off each oscillator
+* firing; make tolerance holds it against reltol 1e-4 with a 2 ns step.
+.option klu bypass=0 reltol=2e-3
 
 .control
 set num_threads=1

@@ -50,7 +50,8 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 .ic v(dl)={vref} v(we)={vref}
 
 * No device bypass, which does not conserve the charge at WE (design notes 3.11).
-.option klu bypass=0
+* reltol 2e-3 as in convert.sp, where make tolerance checks it.
+.option klu bypass=0 reltol=2e-3
 
 .control
 set num_threads=1

@@ -54,7 +54,8 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 
 * No device bypass, which does not conserve the charge at WE (design notes 3.11);
 * set here so that the deck does not rest on the simulator's default.
-.option klu bypass=0
+* reltol 2e-3 as in convert.sp, where make tolerance checks it.
+.option klu bypass=0 reltol=2e-3
 
 .control
 set num_threads=1

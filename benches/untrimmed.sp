@@ -79,7 +79,8 @@ CWNC   nc 0 2f
 CWPC   pc 0 2f
 
 * No device bypass, which does not conserve the charge at WE (design notes 3.11).
-.option klu bypass=0
+* reltol 2e-3 as in convert.sp, where make tolerance checks it.
+.option klu bypass=0 reltol=2e-3
 
 .control
 set num_threads=1
