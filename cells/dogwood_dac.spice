@@ -94,8 +94,8 @@ XMNL8  SL1   NL    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd
 
 * steering switches
 * The wells sit at VREF, so WE sees no junction bias and the switches no body effect.
-XSWW   WE    GW    X     VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ standard Vt, off leakage at ff 70 C below 0.1 %
-XSWD   VREF  GD    X     VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ matches XSWW
+XSWW   WE    GW    X     VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum gate charge on WE, off leakage at ff 70 C below 0.1 %
+XSWD   VREF  GD    X     VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ matches XSWW
 
 * 12 nA sink, sixteen segments on NL
 XMNC   YC    NC    SNM   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ W 0.42 at this length fails the ss model check
