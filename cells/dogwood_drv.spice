@@ -49,14 +49,16 @@ XFD2N  SDF   SDI   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.1
 * wells sit at VREF, so that a VREF of 0.6 V still turns the pull-ups on hard.
 * The pull-up cascodes also set the slope of the break edge. At 1.1 V the input switch leaves
 * about 4 kOhm behind WE, and a 0.4 ns edge there put 1.6 mV spikes on the electrode.
+* The pull-downs take the delayed SWF and SDF, so that their channel charge reaches GW and GD
+* only once the WE switch is nearly off, not as a dip on its gate.
 XGWP   GWU   SW    VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong pull-up, the edge that breaks
 XGWPC  GW    VON   GWU  VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, limits the break edge to about 1 ns at 1.1 V
 XGWNC  GW    VREF  GWL  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LVT, 0.6 V of drive at the low VREF
-XGWN   GWL   SW    VON  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, the edge that makes
+XGWN   GWL   SWF   VON  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, the edge that makes
 XGDP   GDU   SD    VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XGWP
 XGDPC  GD    VON   GDU  VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XGWPC
 XGDNC  GD    VREF  GDL  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XGWNC
-XGDN   GDL   SD    VON  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ matches XGWN
+XGDN   GDL   SDF   VON  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ matches XGWN
 
 * wire estimates
 CWBB   BITB  VSS   1f
