@@ -90,8 +90,8 @@ XMNL2  SLD   NL    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 p
 
 * steering switches
 * The wells sit at VREF, so WE sees no junction bias and the switches no body effect.
-XSWW   WE    GW    X     VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ standard Vt, off leakage at ff 70 C below 0.1 %
-XSWD   VREF  GD    X     VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ matches XSWW
+XSWW   WE    GW    X     VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum gate charge on WE, off leakage at ff 70 C below 0.1 %
+XSWD   VREF  GD    X     VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ matches XSWW
 
 * 12 nA sink on NL
 * Diode and sink hold 48 um2 of gate between them, which sets the ratio's mismatch and
