@@ -76,14 +76,16 @@ fdc-delays:
 # setting, once with the transistor-FDC levels at the tight setting they need.
 build/benches/slice_event.sp: benches/convert.sp
 	@mkdir -p $(@D)
-	sed -e 's/^\.param twin=.*/.param twin={tstep + 30*tclk}/' \
+	sed -e 's|^\.include \.\./build/xschem/dogwood\.spice$$|.include ../xschem/dogwood.spice|' \
+	    -e 's/^\.param twin=.*/.param twin={tstep + 30*tclk}/' \
 	    -e 's/^\.param tend=.*/.param tend={tready + 150*tclk}/' \
-	    -e 's/^rusage time tranpoints traniter$$/&\nwrdata bits.txt v(bit)/' $< > $@
+	    -e 's/^wrdata integrity\.txt .*/&\nwrdata bits.txt v(bit)/' $< > $@
 	grep -q '^wrdata bits.txt v(bit)$$' $@
 	grep -q '^\.param tend={tready + 150\*tclk}$$' $@
+	grep -q '^\.include \.\./xschem/dogwood\.spice$$' $@
 
 build/benches/slice_tr.sp: build/benches/slice_event.sp $(TRANSISTOR)
-	sed -e 's|^\.include \.\./build/xschem/dogwood\.spice$$|.include ../xschem/dogwood_tr.spice|' \
+	sed -e 's|^\.include \.\./xschem/dogwood\.spice$$|.include ../xschem/dogwood_tr.spice|' \
 	    -e 's/^\(Xdut .*\) dogwood$$/\1 dogwood_tr/' \
 	    -e 's/^\.param tight=0$$/.param tight=1/' $< > $@
 	grep -q '^\.include \.\./xschem/dogwood_tr\.spice$$' $@
@@ -118,7 +120,7 @@ loop-tr: setup build
 	grep -h '^slice_' build/loop-tr-event.log build/loop-tr-tr.log
 	python3 benches/bitstream.py build/loop-tr/event/spec/slice_event/*/bits.txt \
 	    build/loop-tr/tr/spec/slice_tr/*/bits.txt --supply 1.8 \
-	    --start $$(python3 -c 'print(1e-6 + 1/6e6)') --stop $$(python3 -c 'print(1e-6 + 362/6e6)')
+	    --start $$(python3 -c 'print(1e-6 + 1/6e6)') --stop $$(python3 -c 'print(1e-6 + 361/6e6)')
 
 offset-seeds: setup build
 	signoff sim $(LONG) offset --corner tt --samples 30
