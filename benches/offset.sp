@@ -61,7 +61,7 @@ Xdut we vref ibias clk pd bit ready vdda vddd 0 dogwood
 set num_threads=1
 save v(dl) v(bit) v(vddd) v(vref)
 save v(xdut.xcore.xosc.clock) v(xdut.xcore.osc) v(xdut.xcore.xfdc.tog_rise) v(xdut.xcore.xfdc.tog_fall)
-tran 10n $&tend 0 20n
+tran $&tclk $&tend 0 20n
 rusage time tranpoints traniter
 
 * integrity record for benches/integrity.py
@@ -72,6 +72,8 @@ unset wr_singlescale
 unset wr_vecnames
 
 * one sample a clock, between clock edges, for the crossing measure
+* linearize takes its step from the analysis, so the analysis' output step is
+* the clock and the samples fall on the falling edges, where BIT is settled.
 linearize v(dl) v(bit) v(vddd) v(vref)
 wrdata ramp.txt v(dl) v(bit) v(vddd) v(vref)
 let start0 = t0 + tmove
