@@ -5,8 +5,9 @@ dogwood design review table
 The plan of the macro was reviewed against the specification before circuit
 work. Each finding below names its failing case, its severity, the fix taken
 into the design and the bench or run of this project that covers it. Findings
-DR1 to DR11 come from the first review and R2.1 and R2.2 from a second reading
-of the plan. A finding whose bench is not built yet says so, and its part is
+DR1 to DR11 come from the first review, R2.1 and R2.2 from a second reading
+of the plan, R1 to R8 from the review of the first build and R9 to R16 from
+the review of the whole loop at every corner. A finding whose bench is not built yet says so, and its part is
 listed in ``signoff/pending``.
 
 1. Findings
@@ -210,8 +211,9 @@ The table lists every finding, serious ones first.
      - moderate
      - A fixed count of clocks to READY passes the wake-up row even when the
        calibration fails.
-     - ``wake_us`` is printed only when the run's closed-loop residual is
-       within half a trim step (0.25 mV), and the run's length otherwise.
+     - ``wake_us`` is printed only when the run's calibration residual,
+       estimated from its window (R10), is within 0.6 of the array's largest
+       step (0.3 mV), and the run's length otherwise.
      - ``convert`` at every corner and both ends of the sweep (row
        ``wakeup``).
    * - R8
@@ -221,3 +223,80 @@ The table lists every finding, serious ones first.
      - 0.4 mV step at tt, at most 0.5 mV over +/-60 mV, 9 bits.
      - ``trim_block`` at every corner (rows ``trim_step_plus60_budget`` and
        ``trim_step_minus60_budget``) and at the crossings.
+   * - R9
+     - serious
+     - CI with only convert, offset and untrimmed among the whole-macro
+       testbenches took 4,481 s; the supply testbench, power with the FDC as
+       transistors and the agreement's runs would take it past 120 minutes.
+     - One loop testbench gives psrr and agreement from the same runs; power
+       is the whole macro with the event FDC plus the transistor FDC alone on
+       that run's own oscillator and clock; the untrimmed offset comes from
+       an open-loop testbench without DAC, driver, FDC and sequencer; a
+       cheaper clock (plain inverter for the oscillator's clock, lean DAC sink
+       line, reltol 2e-3 held by the tolerance check).
+     - ``.ci/run`` prints its wall and CPU time; the budget table of design
+       notes section 4 gives every testbench in CI with its runs and measured
+       CPU and the projection for the layout and the model.
+   * - R10
+     - serious
+     - Cheaper sequences that skip settling at 0 nA or after the supply
+       square, or estimate the residual with the wrong sign, read a right
+       calibration as a failure or pass an unsettled window.
+     - The sensor steps at READY and every window waits 1,110 clocks, at
+       0 nA too; r = mean(Vdl) - VREF - I_net tau / Cdl with the run's own
+       tau; ``wake_us`` counts within 0.6 of the largest step.
+     - ``convert`` and ``loop`` print ``wait_taus``, ``residual_mv`` and
+       ``drift_na`` (rows ``convert_wait``, ``loop_wait``); the three runs
+       of ``convert_typical`` share one calibration, so the 0 nA run, whose
+       estimate needs almost no correction, checks those at +/-10 nA (design
+       notes 3.15).
+   * - R11
+     - serious
+     - Ripple on WE of 2.26 mV at tt and 1.1 V, untraced.
+     - Traced to the WE switch's gate charge driven into the input switch,
+       whose nMOS is off at 1.1 V; longer pull-up cascodes and 0.15 um
+       steering switches, and pull-downs on the delayed interlock taps (two
+       attempts taken, a third recorded and not taken).
+     - The row ``ripple`` at every corner in CI; slices at the four
+       crossings (design notes 3.14).
+   * - R12
+     - moderate
+     - The whole loop with the FDC as transistors is too long to run at
+       each change.
+     - A slice of calibration and 150 clocks at tt, compared clock by clock
+       with the event view's.
+     - ``make loop-tr`` and ``benches/bitstream.py`` with its tests; recorded
+       in design notes section 7.
+   * - R13
+     - moderate
+     - Four crossing misses were listed, not mended, and Kg at the crossings
+       was unknown.
+     - The transconductor's reference cascoded against the supply (gain),
+       the trim's fixed sixteenth on FOLDN (residual), the sequencer
+       testbench's sawtooth off the falling clock edge, longer ceiling
+       devices in the oscillator.
+     - ``make crossings`` and ``curvature_block`` at each crossing, recorded
+       in design notes section 6.
+   * - R14
+     - minor
+     - The datasheet gave 172 clocks and 12 mV/us.
+     - 212 clocks; 12 mV/ms.
+     - Reading datasheet sections 1 and 2.
+   * - R15
+     - minor
+     - The oscillator's latch capacitors had no circuit reason.
+     - Both stay: without them the latch resolves at reltol 1e-4 and 2 ns,
+       but at the testbenches' setting a step holds a whole firing (73
+       comparator misses at tt without the 102 fF) or the dynamic master
+       settles in its other state (oscillator stopped without the 14 fF);
+       the cell's comments say so.
+     - Scratch runs of the oscillator with the event FDC, recorded in design
+       notes 5.9; the integrity rows in every whole-macro run.
+   * - R16
+     - moderate
+     - ``gm_block`` logged 28 to 69 gmin-stepping failures a run.
+     - The oscillator load held in power-down, each operating point started
+       from the last, VREF moved in steps, secant offset search.
+     - ``gm_block``, ``stability`` and ``startup`` at every corner with no
+       failure and no transient operating point, each analysis printing its
+       tail current (design notes 1.19).
