@@ -45,7 +45,7 @@ COSCB  osc_b 0 1.5f
 
 .control
 set num_threads=1
-save v(osc) v(outp) v(outn)
+save v(outp) v(outn)
 setplot const
 let half_swing = vdd/2
 let ok = 1
@@ -55,22 +55,69 @@ let ok = 1
 * ------------------------------------------------------------------------
 * The pair is taken where the outputs stand 25 mV apart towards the fast side and
 * where they balance, so that the first transients are short whatever the offset.
-dc vwe -0.03 0.03 0.0001
-let control = v(outp) - v(outn)
+* Each DC point is an operating point from scratch with gmin stepping, some 480
+* Newton iterations, so the whole 0.1 mV sweep over +/-30 mV took two thirds of a
+* run. The transfer is taken on a 5 mV grid, then on 0.5 mV across the crossing,
+* and only the last millivolt on the 0.1 mV grid, which gives the same pair.
 set balance = "0"
 set fast = "0"
+set below = "-1"
+dc vwe -0.03 0.03 0.005
+let control = v(outp) - v(outn)
 if (vecmin(control) < -0.03) & (vecmax(control) > 0.005)
-  meas dc balance_at when control=0
-  meas dc fast_at when control=-0.025
-  set balance = "$&balance_at"
-  set fast = "$&fast_at"
-else
+  let k = 0
+  while k < length(control) - 1
+    if (control[k] < 0) & (control[k + 1] >= 0)
+      set below = "$&k"
+      break
+    end
+    let k = k + 1
+  end
+end
+destroy all
+setplot const
+if $below < 0
   echo "error: the outputs do not cross within 30 mV of VREF"
   let ok = 0
+else
+  let sweep_low = -0.03 + 0.005*$below
+  let sweep_high = sweep_low + 0.005
+  dc vwe $&sweep_low $&sweep_high 0.0005
+  let control = v(outp) - v(outn)
+  set below = "-1"
+  let k = 0
+  while k < length(control) - 1
+    if (control[k] < 0) & (control[k + 1] >= 0)
+      set below = "$&k"
+      break
+    end
+    let k = k + 1
+  end
+  destroy all
+  setplot const
+
+  * fine grid, one step of 0.5 mV either side
+  * The fast point lies about 0.12 mV below balance.
+  let sweep_low = sweep_low + 0.0005*($below - 1)
+  let sweep_high = sweep_low + 0.001
+  dc vwe $&sweep_low $&sweep_high 0.0001
+  let control = v(outp) - v(outn)
+  if (vecmin(control) < -0.025) & (vecmax(control) >= 0)
+    meas dc balance_at when control=0
+    meas dc fast_at when control=-0.025
+    set balance = "$&balance_at"
+    set fast = "$&fast_at"
+  else
+    echo "error: the fine sweep misses the starting pair"
+    let ok = 0
+  end
+  destroy all
+  setplot const
 end
-setplot const
 let start_fast = $fast
 let start_balance = $balance
+delete all
+save v(osc)
 
 * ------------------------------------------------------------------------
 * frequency points
