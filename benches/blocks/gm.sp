@@ -5,6 +5,7 @@ dogwood transconductor block testbench
 .param vdd=1.8 vddd=1.8 vref=0.85
 .param reference={vref} offset=0 calibrate=0
 .csparam vdd={vdd} vddd={vddd} vref={vref}
+.csparam mismatch={MC_MM_SWITCH}
 
 * supplies and bias
 * The transconductor and the trim array have their own VDDA sources, so that each
@@ -106,7 +107,11 @@ let present = vref_set
 let input   = 0
 let settle  = 0
 let station = 0
-while station < 7
+let stations_run = 7
+if mismatch > 0
+  let stations_run = 3
+end
+while station < stations_run
   let level   = stations[station]
   let seeking = station lt 3
   let arrived = 0
@@ -221,6 +226,13 @@ let tail_offset_p_ua = station_tail[2]
 echo "tail_offset_ua = $&tail_offset_ua"
 echo "tail_offset_n_ua = $&tail_offset_n_ua"
 echo "tail_offset_p_ua = $&tail_offset_p_ua"
+
+* A mismatch sample serves only the rows on the pairs' own offsets, so it stops
+* after the third station.
+if mismatch > 0
+  echo "tail_least_ua = $&tail_least"
+  quit
+end
 
 let index = 0
 while index < 3
