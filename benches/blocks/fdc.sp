@@ -23,9 +23,12 @@ rosc osc_source osc 1k
 xfdc osc clk bit vddd vss dogwood_fdc
 cbit bit 0 5f
 
-* The kit cells carry no junction or wire capacitance, and at the default
-* trtol and reltol a flip-flop can toggle twice or settle in its other state.
-.option trtol=1 reltol=1e-4
+* The kit cells carry no junction or wire capacitance, and at the default trtol
+* a flip-flop can toggle twice or settle in its other state. Both sources set a
+* breakpoint at every edge and the step is held to 10 ns, so the default reltol
+* gives the ones of reltol 1e-4 clock for clock. A 20 ns step lost two ones at
+* 2.8 MHz.
+.option trtol=1
 
 .save v(bit) v(vddd)
 
