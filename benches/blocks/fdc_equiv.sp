@@ -38,9 +38,12 @@ xev   osc_ev clk_ev bit_ev vddd 0 dogwood_fdc_event
 cbit_tr bit_tr 0 5f
 cbit_ev bit_ev 0 5f
 
-* The kit cells carry no junction capacitance, and at the default reltol Newton
-* can settle one of the transistor view's latches in its other state.
-.option reltol=1e-4
+* The kit cells carry no junction capacitance, so Newton can settle one of the
+* transistor view's latches in its other state within a long step. Every edge
+* of both sources is a breakpoint and the step is held to 10 ns. At the default
+* reltol the transistor view then gives the ones of reltol 1e-4 with a 2 ns
+* step in every run, and clock for clock but for one edge inside the setup
+* window at slow, which it took one clock earlier.
 
 .control
 set num_threads=1
@@ -70,7 +73,7 @@ foreach tag 0p3mhz 1p5mhz 3p0mhz 2p8mhz 4p5mhz 5p5mhz
   alterparam drift = $&drift
   alterparam offset = $&offset
   reset
-  tran $&const.tclk $&stop 0 2n
+  tran $&const.tclk $&stop 0 10n
   let reached = time[length(time) - 1]
   if reached < stop - 1e-9
     let const.failed = const.failed + 1
