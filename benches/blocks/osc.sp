@@ -348,13 +348,15 @@ end
 * The delay runs from the ramp crossing the threshold to the OSC edge that follows,
 * averaged over a rising and a falling OSC edge. Kickback from the latch can take the
 * ramp back across the threshold just before the swap, so the second crossing is
-* looked for 50 ns after the first edge.
+* looked for 50 ns after the first edge. Every measure ends at the fifth rise of OSC,
+* about 3.1 us in, so the run stops 0.9 us after it. The 0.1 ns step stays: at
+* 0.5 ns the delay read 7 ps short of a reltol 1e-5 run.
 if figures = 1
   let vp = vcm + crossing[2]/2
   let vn = vcm - crossing[2]/2
   alter vcp = $&vp
   alter vcn = $&vn
-  let tstop = 0.2u + 6.5/(0.8*1.5e6)
+  let tstop = 0.2u + 4.5/(0.8*1.5e6)
   save v(osc) v(xosc.ramp) v(xosc.threshold) i(vvdda)
   tran 0.1n $&tstop 0 0.1n
   meas tran ta when v(osc)=$&vhalf rise=2
