@@ -93,12 +93,16 @@ XC5    comp_out comp_first VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 a
 XC6    comp_out PB         VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA pull-up
 XC8    comp_out run        VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, power-down clamp
 
-* clock inverter
-* comp_out falls from 70 % to 30 % of VDDA in about 3 ns and clock rises in under 1 ns
-* at every corner, so a plain inverter gives one clean rise per firing. A Schmitt
-* trigger here cost a quarter of each firing's Newton iterations.
-XHP    clock     comp_out VDDA      VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum-size logic
-XHN    clock     comp_out VSS       VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* clock, Schmitt trigger
+* comp_out can hang near mid-rail for several ns. The hysteresis gives clock one clean
+* rise per firing: a plain inverter here gave runt and double clock pulses at every
+* corner in whole-macro runs (design notes 5.9).
+XHP1   schmitt_p comp_out VDDA      VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum-size logic
+XHP2   clock     comp_out schmitt_p VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XHN2   clock     comp_out schmitt_n VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHN1   schmitt_n comp_out VSS       VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, limits crowbar on the slow fall
+XHFP   VSS       clock    schmitt_p VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHFN   VDDA      clock    schmitt_n VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKCP   clock_n   clock    VDDA      VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XKCN   clock_n   clock    VSS       VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
