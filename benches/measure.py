@@ -77,11 +77,16 @@ def _half_crossing(ramp, bits, balance, window, first, last):
 
 def first_crossing(points):
     """Ramp value of the first sign change of the error in (ramp, error)
-    points, interpolated linearly; None without one."""
-    for (ramp_a, error_a), (ramp_b, error_b) in zip(points, points[1:]):
+    points, interpolated linearly; None without one. A density counted over a
+    window takes balance exactly over a run of points, and the crossing is
+    then the middle of that run."""
+    for index, ((ramp_a, error_a), (ramp_b, error_b)) in enumerate(zip(points, points[1:])):
         if error_a == 0:
-            return ramp_a
-        if (error_a > 0) != (error_b > 0):
+            last = index
+            while last + 1 < len(points) and points[last + 1][1] == 0:
+                last += 1
+            return (ramp_a + points[last][0]) / 2
+        if error_b != 0 and (error_a > 0) != (error_b > 0):
             return ramp_a + (ramp_b - ramp_a) * error_a / (error_a - error_b)
     return None
 

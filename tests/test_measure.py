@@ -314,3 +314,10 @@ def test_frequency_command_fails_on_garbled_input(tmp_path, damage):
     result = frequency_script(str(waveform), str(settings), "1.8")
     assert result.returncode != 0
     assert "offset_mv" not in result.stdout
+
+
+def test_crossing_in_a_run_of_balanced_points_is_its_middle():
+    points = [(0.0, 0.25), (1.0, 0.125), (2.0, 0.0), (3.0, 0.0), (4.0, 0.0), (5.0, -0.125)]
+    assert measure.first_crossing(points) == pytest.approx(3.0)
+    assert measure.first_crossing([(0.0, 0.1), (1.0, -0.3)]) == pytest.approx(0.25)
+    assert measure.first_crossing([(0.0, 0.1), (1.0, 0.2)]) is None
