@@ -79,8 +79,10 @@ CWNC   nc 0 2f
 CWPC   pc 0 2f
 
 * No device bypass, which does not conserve the charge at WE (design notes 3.11).
-* reltol 2e-3 as in convert.sp, where make tolerance checks it.
-.option klu bypass=0 reltol=2e-3
+* The default reltol: at 2e-3 the toggle latch stayed unswapped with clock high
+* where the ramp brings the oscillator to a standstill, at fast in all three
+* seeds (design notes 3.19).
+.option klu bypass=0
 
 .control
 set num_threads=1
