@@ -52,9 +52,19 @@ sequencer waits 32 clocks, then decides the nine trim bits from the most
 significant down, each on a count of BIT over 16 clocks after 4 clocks of
 settling; a bit is kept when the count is above 8. A half-step unit of the
 trim array sits on the negative fold node during the search and moves to the
-positive one when CAL falls, so the residual is within half a step. CAL then
-falls, DACEN and READY rise, and the loop slews the electrode to VREF plus the
-residual before it converts. READY rises 212 clocks after PD falls.
+positive one when CAL falls, so a search that decides each bit on a settled
+output ends within about half a step of the crossing (0.52 step at the worst
+carry, design notes 1.21). CAL then falls, DACEN and READY rise, and the loop
+slews the electrode to VREF plus the residual before it converts. READY rises
+212 clocks after PD falls.
+
+The sequencer's 4 settling clocks (0.67 us) are shorter than the
+transconductor's recovery from a large trial change, which saturates its
+outputs (its output pole alone, 144 kHz in section 4, has a time constant of
+about 1.1 us). Where the crossing lies a few steps past a trial that follows
+a large change, the count still reads the sign of the previous trial, the bit
+is decided wrongly and the later bits cannot undo it. Such a search misses
+the half step and can end several steps from the crossing.
 
 4. Block figures
 ================
@@ -64,6 +74,10 @@ The table below gives the block figures at the typical corner (tt, 1.8 V,
 ``.ci/run`` of commit 0accc4a (``signoff run signoff/dogwood.toml``, every
 corner), the oscillator and sequencer figures from ``signoff sim
 signoff/dogwood.toml osc_block seq_block --corner tt`` on the same circuits.
+They are the figures of the cells of that commit. Since then the
+transconductor, trim array, oscillator, switch driver and DAC have changed
+(design notes 1.20 to 1.22, 3.14 and 5.10, with their runs), and the bias
+cell, FDC and sequencer have not.
 Offset sigmas are over the 10 mismatch seeds of ``gm_block`` in the
 ``.ci/run`` of commit 3122402, after the trim array's parallel groups became
 single devices with ``m`` (design notes 3.13), which changed their draws; the
@@ -89,7 +103,7 @@ trim step at mid-scale          0.32 mV         0.4 mV        trim_block
 trim step near +60 mV           0.43 mV         0.5 mV        trim_block
 trim step near -60 mV           0.44 mV         0.5 mV        trim_block
 trim range                      +110/-111 mV    +/-60 mV      trim_block
-search residual, worst          0.48 step       0.5 step      trim_block
+settled search residual, worst  0.48 step       0.5 step      trim_block
 oscillator ceiling              4.71 MHz        3.3 to 5.5    osc_block
 oscillator slope at 0.29 MHz    31.6 MHz/V      27 to 33      osc_block
 oscillator slope at 1.5 MHz     32.2 MHz/V      27 to 33      osc_block
@@ -108,6 +122,13 @@ FDC density at 4.5 MHz          1               1             fdc_block
 sequencer search, known code    309 (309 set)                 seq_block
 ==============================  ==============  ============  ================
 
+The DAC figures are for nominal devices, since ``dac_block`` runs no
+mismatch samples. With mismatch (``signoff sim signoff/dogwood.toml dac_block
+--corner tt --samples 8 --at vref=0.85`` on commit 1dadbd2) the source spans
+23.40 nA to 25.71 nA, the ratio error -2.96 % to +5.77 % and the asymmetric
+edge charge 0.73 aC to 4.90 aC, so the ratio error fails its 1 % target, the
+source its 2.5 % and the edge charge its 2 aC.
+
 The oscillator draws 5.5 uA against its 5 uA share: its threshold string
 carries 1 uA (design notes 5.8). At every corner and both ends of the sweep,
 Kg over six segments of 0.29 MHz to 2.82 MHz is 6.25 GHz/V to 7.58 GHz/V
@@ -119,8 +140,13 @@ Kg over six segments of 0.29 MHz to 2.82 MHz is 6.25 GHz/V to 7.58 GHz/V
 
 The rows below come from ``signoff run signoff/dogwood.toml`` in the
 ``.ci/run`` of commit 3122402 on a clean clone with an empty HOME (worst of
-tt, slow and fast, and of the mismatch seeds where a row takes them). They
-are schematic figures, with no device bypass in any whole-macro testbench.
+tt, slow and fast, and of the mismatch seeds where a row takes them), except
+the ripple. They are schematic figures of the cells of commit 3122402, with
+no device bypass in any whole-macro testbench. Since then the
+transconductor, trim array, oscillator, switch driver and DAC have changed
+(section 4). The ripple is from whole convert runs of the present cells at
+tt and VREF 1.1 V and from 150-clock slices at tt, slow and fast with the
+present driver and DAC switches (design notes 3.14).
 
 ================================  ===========  ===========  =======
 Row                               Value        Limit        Status
@@ -130,29 +156,31 @@ converted minus input, tt,        0.025 nA     0.5 nA       met
 converted minus input, +/-10 nA,  0.125 nA     0.5 nA       met
 0.6 V and 1.1 V, every corner
 wake-up, PD release to READY      35.25 us     60 us        met
-ripple on WE, full scale          2.26 mV      2 mV         missed
+ripple on WE, full scale          0.95 mV      2 mV         met
 wait after the sensor step        5.51 tau     5 tau        met
-offset after calibration          0.41 mV      8 mV         met
+offset after calibration,         0.41 mV      8 mV         met
+3 seeds a corner
 offset, trim at mid-scale         4.04 mV      reported
 start-up time                     4.4 us       5 us         met
 self-bias phase margin            85 deg       45 deg       met
 power-down VDDA current           2.8 nA       100 nA       met
-trim search residual              0.48 step    0.5 step     met
+trim search residual, settled     0.48 step    0.5 step     met
 trim step near +/-60 mV           0.46 mV      0.5 mV       met
 electrode 2nd harmonic            2.5 uV       7.1 uV       met
 quantiser gain                    6.28-7.56    5.5 to 8     met
                                   GHz/V
 transconductor gain               209-229 V/V  205 to 235   met
 electrode current noise, 1 kHz    6.1 pA       8.4 pA       met
-DAC ratio error                   0.55 %       1 %          met
+DAC ratio error, nominal devices  0.55 %       1 %          met
 FDC views, count difference       1            1            met
 integrity counts, every run       0            0            met
 ================================  ===========  ===========  =======
 
-The table below gives each convert run of that CI run: the 480-clock mean
-converted current minus the input less its leak through Rct, the loop's own
-time constant after the sensor step and the number of them in the wait, and
-the peak-to-peak ripple on WE and on the double-layer node over the window.
+The table below gives each convert run of that CI run, on the cells of
+commit 3122402: the 480-clock mean converted current minus the input less its
+leak through Rct, the loop's own time constant after the sensor step and the
+number of them in the wait, and the peak-to-peak ripple on WE and on the
+double-layer node over the window.
 Every run woke in 35.25 us and counted no integrity miss.
 
 ======  =======  ======  ========  =======  =====  ========  =======  =========
@@ -177,10 +205,10 @@ fast    1.1 V    +10 nA  0.000 nA  32.8 us  5.65   1.46 mV   4.6 uV   1,095 s
 
 The window of 480 clocks resolves 0.05 nA of converted current (one bit in
 480 of 24 nA), so errors of 0.000 nA to 0.125 nA are within three bits of
-the input. The ripple on WE misses 2 mV only at VREF 1.1 V and tt, where the
-double-layer node moves a thousandth of it; design note 3.14 gives what is
-known of its cause. The CPU column is each run's analysis time with the
-other runs of CI beside it.
+the input. The WE column is the ripple of the switch driver and DAC of that
+commit; with the present cells the runs at tt and 1.1 V give 0.71 mV and
+0.72 mV (design notes 3.14). The CPU column is each run's analysis time with
+the other runs of CI beside it.
 
 Active power at 0 nA and tt, with the FDC as kit-cell transistors, is
 34.7 uW (33.4 uW from VDDA, 1.3 uW from VDDD) against 60 uW, from the power

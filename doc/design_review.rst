@@ -6,7 +6,7 @@ The plan of the macro was reviewed against the specification before circuit
 work. Each finding below names its failing case, its severity, the fix taken
 into the design and the bench or run of this project that covers it. Findings
 DR1 to DR11 come from the first review, R2.1 and R2.2 from a second reading
-of the plan, R1 to R8 from the review of the first build and R9 to R16 from
+of the plan, R1 to R8 from the review of the first build and R9 to R17 from
 the review of the whole loop at every corner. A finding whose bench is not built yet says so, and its part is
 listed in ``signoff/pending``.
 
@@ -41,9 +41,11 @@ The table lists every finding, serious ones first.
        slews for hundreds of microseconds after READY at +10 nA.
      - The half-step unit of the trim array is switched by CAL (see R2.2);
        benches calibrate and settle at 0 nA before stepping the sensor.
-     - ``trim_block`` runs the search at eight offsets spread across one step
-       and prints the residual; ``convert`` prints the closed-loop offset and
-       the settling time after READY.
+     - ``trim_block`` runs a settled search (each bit decided from an
+       operating point) at eight offsets spread across one step and prints
+       the residual; the sequencer's search is not held to half a step
+       (R17); ``convert`` prints the closed-loop offset and the settling time
+       after READY.
    * - DR3
      - serious
      - A closed-loop offset bench that averages after a short settle reads the
@@ -130,9 +132,10 @@ The table lists every finding, serious ones first.
        search, so the residual still reaches a full step.
      - The half-step unit sits on the negative fold node while CAL is high and
        moves to the positive one when CAL falls.
-     - ``trim_block`` prints the residual at eight offsets across one step,
-       held to half a step by the project's row ``trim_residual`` at every
-       corner.
+     - ``trim_block`` prints the residual of a settled search at eight
+       offsets across one step, held to half a step by the project's row
+       ``trim_residual`` at every corner; the sequencer's search is not
+       (R17).
    * - R1
      - serious
      - A whole-macro clock cost 3.2 to 5.7 CPU s, so none of the locked
@@ -200,13 +203,12 @@ The table lists every finding, serious ones first.
        corners or extraction can push past 2 mV.
      - Spikes on WE budgeted at 1 mV at every corner.
      - ``convert`` prints the double-layer ripple beside the WE ripple at
-       every corner and both ends of VREF (row ``ripple``). In the CI run of
-       commit 3122402, without device bypass, WE moved 0.35 mV to 0.80 mV at
-       0.6 V and 0.85 V and up to 2.26 mV at 1.1 V (tt), the row's miss,
-       while the double-layer node moved under 5 uV; a scratch run timed the
-       peaks at the WE switch's break edge, which is fastest at 1.1 V, but the
-       driver and DAC alone give 0.33 mV there (design notes 3.14). The fix
-       is not taken yet and the row is pending.
+       every corner and both ends of VREF (row ``ripple``). The spikes come
+       at the WE switch's edges; with the driver and DAC switches of R11,
+       150-clock slices gave 0.37 mV to 0.95 mV at tt, slow and fast and at
+       most 1.08 mV at the crossed corners, and whole convert runs of the
+       present cells 0.71 mV and 0.72 mV at tt and 1.1 V (design notes
+       3.14).
    * - R7
      - moderate
      - A fixed count of clocks to READY passes the wake-up row even when the
@@ -300,3 +302,10 @@ The table lists every finding, serious ones first.
      - ``gm_block``, ``stability`` and ``startup`` at every corner with no
        failure and no transient operating point, each analysis printing its
        tail current (design notes 1.19).
+   * - R17
+     - moderate
+     - A crossing a few steps past a large trial change is read with the
+       previous trial's sign, as 4 settling clocks are shorter than the
+       saturated transconductor's recovery.
+     - None taken yet.
+     - No run; datasheet section 3.

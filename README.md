@@ -32,9 +32,13 @@ The table below gives schematic figures (no layout is extracted yet), each
 with the run that made it. "CI run" is the `.ci/run` of commit 3122402 on a
 clean clone with an empty HOME on 8 cores, whose `signoff run
 signoff/dogwood.toml` ran every corner (tt, slow, fast) and reports the
-worst, with no device bypass in any whole-macro testbench. The
-specification's limits are in `signoff/dogwood.limits.toml`; what is not met
-yet is listed in `signoff/pending`.
+worst, with no device bypass in any whole-macro testbench. Its figures are
+those of the cells of commit 3122402. Since then the transconductor, trim
+array, oscillator, switch driver and DAC have changed (design notes 1.20 to
+1.22, 3.14 and 5.10), and the bias cell, FDC and sequencer have not. The
+ripple row is from later runs, named in it. The specification's limits are in
+`signoff/dogwood.limits.toml`; what is not met yet is listed in
+`signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -42,8 +46,8 @@ yet is listed in `signoff/pending`.
 | converted current minus input, +/-10 nA, VREF 0.6 V and 1.1 V, every corner, worst | 0.125 nA (fast, 1.1 V, -10 nA) | 0.5 nA | CI run, `convert` |
 | wake-up, PD release to READY, worst | 35.25 us | 60 us | CI run, `convert` |
 | wait after the sensor step, in the run's own time constants, least | 5.51 (slow, 1.1 V, +10 nA) | 5 | CI run, `convert` |
-| electrode ripple on WE, full scale, worst | 2.26 mV (missed: tt, 1.1 V; 1.72 mV at slow, 1.46 mV at fast, at most 0.80 mV at 0.6 V and 0.85 V) | 2 mV | CI run, `convert` (design notes 3.14) |
-| offset after calibration, three VREF, worst of 3 seeds | 0.41 mV | 8 mV (4 mV stretch) | CI run, `offset` |
+| electrode ripple on WE, full scale | 0.71 / 0.72 mV at tt, 1.1 V, -10 / +10 nA; at most 0.95 mV at tt, slow and fast, both ends of VREF, in 150-clock slices | 2 mV | `convert` at tt and 1.1 V on commit 1dadbd2; slices with the present driver and DAC switches (design notes 3.14) |
+| offset after calibration, three VREF, worst of the 3 mismatch seeds run at each corner | 0.41 mV | 8 mV (4 mV stretch) | CI run, `offset` |
 | offset with the trim at mid-scale, worst of 3 seeds | 4.04 mV | reported | CI run, `untrimmed` |
 | offset sigma of each input pair alone, tt, 10 seeds | 0.33 / 1.10 mV | 1.5 mV | CI run, `gm_block` |
 | active power at 0 nA, tt, FDC as transistors | 34.7 uW (met) | 60 uW | `make power` at commit 3122402 (design notes 3.8) |
@@ -53,7 +57,7 @@ yet is listed in `signoff/pending`.
 | transconductor electrode noise in 1 kHz, worst | 6.1 pA | 8.4 pA | CI run, `gm_block` |
 | quantiser gain at WE, 0.29 to 2.82 MHz, every corner | 6.28 to 7.56 GHz/V | 5.5 to 8 GHz/V | CI run, `curvature_block` |
 | trim step near +/-60 mV, worst | 0.46 mV | 0.5 mV | CI run, `trim_block` |
-| DAC ratio error, worst | 0.55 % | 1 % | CI run, `dac_block` |
+| DAC ratio error, nominal devices, worst (with mismatch it fails the 1 % target, datasheet section 4) | 0.55 % | 1 % | CI run, `dac_block` |
 | supply rejection, SNDR, model agreement | not run | | `psrr` through `make`; model not built |
 
 Every convert, offset and untrimmed run of the CI run counted one comparator
@@ -85,11 +89,11 @@ every failed item is on the pending list.
 machine of this kind. The `.ci/run` of commit 3122402, which made the CI run
 figures above, took 4,833 s of wall time and 584 CPU minutes on 8 cores, with
 a 1,030-clock scratch run and the `make power` run beside it at lower
-priority, and ended in `SIGNOFF FAIL` on the ripple row alone, now listed in
-`signoff/pending` (design notes 3.14, 4). The `.ci/run` of commit 2541337,
-with that row pending and nothing else on the machine, ended in
-`SIGNOFF OPEN` after 4,481 s of wall time and 561 CPU minutes, with the same
-figures. A machine with 2 cores cannot hold the 15 convert runs in CI's time.
+priority, and ended in `SIGNOFF FAIL` on the ripple row alone, whose switch
+driver and DAC switches have since been changed (design notes 3.14, 4). The
+`.ci/run` of commit 2541337, with that row pending and nothing else on the
+machine, ended in `SIGNOFF OPEN` after 4,481 s of wall time and 561 CPU
+minutes, with the same figures. A machine with 2 cores cannot hold the 15 convert runs in CI's time.
 
 ## Layout of the repository
 
