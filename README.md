@@ -93,7 +93,8 @@ priority, and ended in `SIGNOFF FAIL` on the ripple row alone, whose switch
 driver and DAC switches have since been changed (design notes 3.14, 4). The
 `.ci/run` of commit 2541337, with that row pending and nothing else on the
 machine, ended in `SIGNOFF OPEN` after 4,481 s of wall time and 561 CPU
-minutes, with the same figures. A machine with 2 cores cannot hold the 15 convert runs in CI's time.
+minutes, with the same figures. A machine with 2 cores cannot hold the 15
+convert runs in CI's time.
 
 ## Layout of the repository
 
